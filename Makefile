@@ -1,0 +1,42 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export OMP_NUM_THREADS := 1
+export PYTHONPATH := $(CURDIR)
+
+CELLS := ia_opamp
+BENCHES := opamp
+LIBRARY := $(wildcard lufoc/*.py lufoc/primitives/*.py)
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+DECKS := $(BENCHES:%=build/benches/%.sp)
+
+.PHONY: all views signoff test clean
+
+all: signoff
+
+views: $(NETLISTS) $(LAYOUTS) $(DECKS)
+
+# install the packages that pyproject.toml lists
+$(VENV)/ready: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q $$($(VENV)/bin/python -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	touch $@
+
+build/netlist/%.spice: cells/%/schematic.spice.j2 cells/%/sizes.toml lufoc/netlist.py $(VENV)/ready
+	$(PYTHON) -m lufoc.netlist $< $@ --sizes cells/$*/sizes.toml
+
+build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml $(LIBRARY) $(VENV)/ready
+	$(PYTHON) cells/$*/layout.py $@
+
+build/benches/%.sp: benches/%.sp.j2 lufoc/netlist.py $(VENV)/ready
+	$(PYTHON) -m lufoc.netlist $< $@
+
+signoff: views
+	signoff run signoff/lufoc.toml
+
+test: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+[pair]
+kind = "nfet"
+w = 5.0 um
