@@ -1,0 +1,225 @@
+"""Device wrappers and layout rules"""
+
+import dataclasses
+import json
+import numbers
+import pathlib
+import re
+
+from lufoc import magic
+from lufoc.magic import LayoutError, Rect
+
+# Front-end rules for the thick-oxide devices and taps (um)
+DIFF_SPACING = 0.31       # the kit's generator spacing for g5v0d10v5 diffusion
+POLY_SPACING = 0.21       # poly.2
+DIFF_TO_TAP = 0.38        # the kit's generator spacing from any MV diffusion to its guard ring
+NWELL_OVER_NTAP = 0.33    # diff/tap.19
+TAP_CONTACT = 0.17        # licon.1
+TAP_OVER_CONTACT = 0.12   # licon.7
+LI_OVER_CONTACT = 0.08    # li.5
+
+TRANSISTORS = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+CAPACITORS = {
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+
+class DeviceError(LayoutError):
+    pass
+
+
+def positive_size(value, what):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise DeviceError(f"{what} must be a number, not {value!r}")
+    if value <= 0:
+        raise DeviceError(f"{what} must be above zero, not {value}")
+    # Generators centre the unit on its origin, so half a size must be on the grid
+    if not magic.on_grid(value, 2 * magic.GRID):
+        raise DeviceError(f"{what} of {value} um is not a multiple of 0.01 um")
+    return float(value)
+
+
+def finger_count(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise DeviceError(f"finger count must be a whole number, not {value!r}")
+    if value <= 0:
+        raise DeviceError(f"finger count must be above zero, not {value}")
+    return int(value)
+
+
+# Generated unit cells are kept here unless a caller names another folder
+CACHE = pathlib.Path("build") / "devices"
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    """Geometry of one generated cell, in microns about its own origin."""
+    cell: str
+    bbox: Rect
+    terminals: dict
+    layers: dict
+    diffusion: Rect | None = None
+
+
+class Device:
+    name = ""
+    kind = ""
+
+    def parameters(self):
+        raise NotImplementedError
+
+    def key(self):
+        words = [self.kind] + [f"{key}{magic.tcl_value(value)}" for key, value in self.parameters().items()
+                               if key in ("w", "l")]
+        return re.sub(r"[^A-Za-z0-9_]", "p", "_".join(words))
+
+    def gencell(self, script):
+        return script.gencell(self.name, self.parameters())
+
+    def unit(self, cache=None):
+        """The geometry of the unit cell, generated once by Magic into cache."""
+        cache = pathlib.Path(cache or CACHE)
+        record = cache / f"{self.key()}.json"
+        parameters = {key: magic.tcl_value(value) for key, value in self.parameters().items()}
+        if record.is_file():
+            saved = json.loads(record.read_text())
+            if saved.get("parameters") == parameters:
+                return self.describe(saved["cell"], read_mag(cache / f"{saved['cell']}.mag"))
+
+        # Generate the unit on its own and keep its .mag
+        words = " ".join(f"{key} {value}" for key, value in parameters.items())
+        tcl = (f"set cell [magic::gencell_makecell sky130::{self.name} {words}]\n"
+               "load $cell\nwriteall force $cell\nputs \"lufoc: cell $cell\"\n")
+        text = magic.batch(cache, self.key(), tcl)
+        found = re.search(r"^lufoc: cell (\S+)$", text, re.M)
+        if found is None or not (cache / f"{found[1]}.mag").is_file():
+            raise magic.MagicError(f"Magic did not write the unit cell of {self.key()} into {cache}")
+        unit = self.describe(found[1], read_mag(cache / f"{found[1]}.mag"))
+        record.write_text(json.dumps({"cell": found[1], "parameters": parameters}, indent=1))
+        return unit
+
+
+class Transistor(Device):
+    """A g5v0d10v5 MOSFET drawn as fingers of nf = 1 units, each w wide and l long."""
+
+    def __init__(self, kind, w, l, fingers=1):
+        if kind not in TRANSISTORS:
+            raise DeviceError(f"unknown transistor {kind!r} (one of {', '.join(TRANSISTORS)})")
+        self.kind = kind
+        self.name = TRANSISTORS[kind]
+        self.w = positive_size(w, "width")
+        self.l = positive_size(l, "length")
+        self.fingers = finger_count(fingers)
+        if self.w < 0.42:
+            raise DeviceError(f"width {self.w} um is below the minimum of 0.42 um")
+        if self.l < 0.5:
+            raise DeviceError(f"length {self.l} um is below the minimum of 0.5 um")
+
+    @property
+    def ring(self):
+        return "ntap" if self.kind == "pfet" else "ptap"
+
+    def parameters(self):
+        # One finger per unit, no guard ring of the generator's own, gate contact on top
+        return {"w": self.w, "l": self.l, "m": 1, "nf": 1, "guard": 0,
+                "topc": 1, "botc": 0, "full_metal": 1}
+
+    def describe(self, cell, layers):
+        strips = groups(layers.get("metal1", []))
+        if len(strips) != 3:
+            raise magic.MagicError(f"{cell}: expected three metal1 shapes, found {len(strips)}")
+        gate = max(strips, key=lambda rect: rect.y1)
+        drain, source = sorted((rect for rect in strips if rect is not gate), key=lambda rect: rect.x0)
+        diffusion = magic.bounding(layers.get("mvndiff" if self.kind == "nfet" else "mvpdiff", []))
+        everything = magic.bounding(rect for name, rects in layers.items() for rect in rects)
+        return Unit(cell, everything, {"d": drain, "g": gate, "s": source}, layers, diffusion)
+
+
+class Capacitor(Device):
+    """A cap_mim_m3_1 unit of w by l."""
+
+    def __init__(self, kind, w, l):
+        if kind not in CAPACITORS:
+            raise DeviceError(f"unknown capacitor {kind!r} (one of {', '.join(CAPACITORS)})")
+        self.kind = kind
+        self.name = CAPACITORS[kind]
+        self.w = positive_size(w, "width")
+        self.l = positive_size(l, "length")
+        for value, what in ((self.w, "width"), (self.l, "length")):
+            if not 2.0 <= value <= 30.0:
+                raise DeviceError(f"MIM {what} {value} um is outside 2 um to 30 um")
+
+    def parameters(self):
+        return {"w": self.w, "l": self.l, "nx": 1, "ny": 1}
+
+    def describe(self, cell, layers):
+        plate = magic.bounding(layers.get("mimcapcontact", []))
+        top = [rect for rect in groups(layers.get("metal4", [])) if rect.touches(plate)]
+        bottom = magic.bounding(layers.get("metal3", []))
+        everything = magic.bounding(rect for name, rects in layers.items() for rect in rects)
+        if len(top) != 1:
+            raise magic.MagicError(f"{cell}: no single top plate in metal4")
+        return Unit(cell, everything, {"top": top[0], "bottom": bottom}, layers)
+
+
+def device(kind, w, l, fingers=1):
+    if kind in TRANSISTORS:
+        return Transistor(kind, w, l, fingers)
+    if kind in CAPACITORS:
+        if fingers != 1:
+            raise DeviceError("a MIM unit has no fingers")
+        return Capacitor(kind, w, l)
+    raise DeviceError(f"unknown device {kind!r} (one of {', '.join([*TRANSISTORS, *CAPACITORS])})")
+
+
+# Reading .mag files
+
+def read_mag(path):
+    """Rectangles of each layer in a .mag file, in microns; the checkpaint layer is left out."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise magic.MagicError(f"no such cell file: {path}")
+    layers = {}
+    layer = None
+
+    # A file with no magscale line counts in whole lambda (0.01 um)
+    scale = 1.0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "magscale":
+            scale = int(words[2]) / int(words[1])
+        elif words[0] == "<<":
+            layer = words[1] if len(words) == 3 else None
+        elif words[0] == "rect" and layer is not None:
+            values = [int(word) * magic.GRID * 2 / scale for word in words[1:5]]
+            if layer != "checkpaint":
+                layers.setdefault(layer, []).append(Rect(*values))
+    if not layers:
+        raise magic.MagicError(f"{path}: no shapes")
+    return layers
+
+
+def groups(rects):
+    """Bounding boxes of the sets of rectangles that touch one another."""
+    rects = list(rects)
+    parent = list(range(len(rects)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first in range(len(rects)):
+        for second in range(first + 1, len(rects)):
+            if rects[first].touches(rects[second]):
+                parent[root(first)] = root(second)
+    found = {}
+    for index, rect in enumerate(rects):
+        found.setdefault(root(index), []).append(rect)
+    return [magic.bounding(members) for members in found.values()]
