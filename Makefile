@@ -26,7 +26,7 @@ $(VENV)/ready: pyproject.toml
 build/netlist/%.spice: cells/%/schematic.spice.j2 cells/%/sizes.toml lufoc/netlist.py $(VENV)/ready
 	$(PYTHON) -m lufoc.netlist $< $@ --sizes cells/$*/sizes.toml
 
-build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml $(LIBRARY) $(VENV)/ready
+build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml cells/%/schematic.spice.j2 $(LIBRARY) $(VENV)/ready
 	$(PYTHON) cells/$*/layout.py $@
 
 build/benches/%.sp: benches/%.sp.j2 lufoc/netlist.py $(VENV)/ready

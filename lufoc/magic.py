@@ -116,14 +116,15 @@ METALS = {
     "met1": Metal("metal1", 0.14, 0.14),
     "met2": Metal("metal2", 0.14, 0.14),
     "met3": Metal("metal3", 0.30, 0.30),
+    "met4": Metal("metal4", 0.30, 0.30),
 }
-STACK = ["li", "met1", "met2", "met3"]
+STACK = ["li", "met1", "met2", "met3", "met4"]
 
 
 # Contacts between routing layers (um). A Magic contact area already holds the
 # metal of both layers and the cut's own enclosure, so size is the smallest
 # such area, and below and above are the extra metal that the full rules ask
-# for around it (met1.5, via.5a, met2.5, via2.4a, met3.4).
+# for around it (met1.5, via.5a, met2.5, via2.4a, met3.4, via3.5, met4.3).
 @dataclasses.dataclass(frozen=True)
 class Contact:
     magic: str
@@ -136,6 +137,7 @@ CONTACTS = {
     ("li", "met1"): Contact("mcon", 0.17, 0.0, 0.06),
     ("met1", "met2"): Contact("via1", 0.26, 0.03, 0.03),
     ("met2", "met3"): Contact("via2", 0.28, 0.045, 0.025),
+    ("met3", "met4"): Contact("via3", 0.32, 0.03, 0.005),
 }
 
 # Magic types that a script may paint directly

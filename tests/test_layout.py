@@ -9,11 +9,12 @@ import pytest
 
 from lufoc import devices, magic
 from lufoc.magic import LayoutError, Rect
-from lufoc.primitives import common_centroid_pair, guard_ring
+from lufoc.primitives import common_centroid_pair, device_row, guard_ring, interleave
 from lufoc.primitives.common_centroid_pair import sequence
 
 CASES = pathlib.Path(__file__).parent / "cases" / "layout"
 CELLS = tomllib.loads((CASES / "cells.toml").read_text())
+ROWS = tomllib.loads((CASES / "rows.toml").read_text())
 BAD = tomllib.loads((CASES / "bad_inputs.toml").read_text())
 
 
@@ -241,3 +242,90 @@ def test_script_features_build_clean(tools, tmp_path):
     assert "port 1" in text
     assert "transform -1 0 0 0 1 0" in text
     assert "transform -1 0 800 0 -1 0" in text
+
+
+# Rows of unit fingers
+
+@pytest.mark.parametrize("case", BAD["row"], ids=[case["case"] for case in BAD["row"]])
+def test_bad_row_is_refused_before_writing(case, tmp_path):
+    script = magic.Script("refused")
+    with pytest.raises(LayoutError, match=case["error"]):
+        device_row(script, case["sizes"], cache=tmp_path / "devices")
+        magic.run(script, tmp_path)
+    assert not list(tmp_path.iterdir())
+    assert not script.operations
+
+
+@pytest.mark.parametrize("case", BAD["interleave"], ids=[case["case"] for case in BAD["interleave"]])
+def test_bad_interleave_is_refused(case):
+    with pytest.raises(LayoutError, match=case["error"]):
+        interleave(case["counts"], case["rows"])
+
+
+@pytest.mark.parametrize("counts, rows", [
+    ({"T": 8, "B": 2, "P": 2, "C": 1}, 1),
+    ({"T": 8, "B": 2, "P": 2, "C": 1}, 3),
+    ({"A": 4, "B": 4}, 2),
+    ({"L": 8, "R": 1, "N": 1}, 2),
+])
+def test_interleave_keeps_counts_and_centres_even_devices(counts, rows):
+    pattern = interleave(counts, rows)
+    lines = pattern.split("/")
+    assert len(lines) == rows and len({len(line) for line in lines}) == 1
+    for letter, count in counts.items():
+        assert pattern.count(letter) == count
+
+    # A device with an even count sits with its centroid on the array's centre
+    places = {}
+    for row, line in enumerate(lines):
+        for column, letter in enumerate(line):
+            places.setdefault(letter, []).append((column, row))
+    centre = ((len(lines[0]) - 1) / 2, (rows - 1) / 2)
+    for letter, count in counts.items():
+        if count % 2 == 0:
+            points = places[letter]
+            mean = tuple(sum(point[axis] for point in points) / count for axis in (0, 1))
+            assert mean == pytest.approx(centre), (letter, pattern)
+
+
+@pytest.fixture(scope="module")
+def built_rows(tools, tmp_path_factory, say):
+    """Each row of rows.toml built into its own cell, with its Magic DRC."""
+    folder = tmp_path_factory.mktemp("rows")
+    results = {}
+    for name, sizes in ROWS.items():
+        say(f"building {name} in {folder}")
+        script = magic.Script(name)
+        row = device_row(script, sizes, cache=folder / "devices")
+        build = magic.run(script, folder)
+        say(f"checking {name} with Magic's full DRC")
+        results[name] = (row, build, magic.drc(name, folder))
+    return results
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_row_is_drc_clean(built_rows, name, say):
+    row, build, violations = built_rows[name]
+    say(f"{name}: {len(violations)} DRC errors, order {row.order}, box {row.bbox.as_tuple()}")
+    assert build.gds.is_file()
+    assert row.order == tuple("D" + line + "D" for line in reversed(ROWS[name]["pattern"].split("/")))
+    assert violations == []
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_extracted_row_has_each_unit_on_its_own_nets(built_rows, name, say):
+    row, build, _ = built_rows[name]
+    sizes = ROWS[name]
+    say(f"extracting {name}")
+    found = read_devices(magic.extract(name, build.folder))
+    ring_net = sizes["ring_net"]
+    dummies = [device for device in found if set(device[1:]) == {ring_net}]
+    assert len(dummies) == sum(line.count("D") for line in row.order)
+
+    # Compare each active unit's terminals, with drain and source either way round
+    expected = sorted((nets["g"], *sorted((nets["d"], nets["s"])))
+                      for letter, nets in sizes["nets"].items() for _ in range(sizes["pattern"].count(letter)))
+    active = sorted((gate, *sorted((first, second))) for model, first, gate, second, body in found
+                    if (model, first, gate, second, body) not in dummies)
+    say(f"{name}: {len(active)} active units and {len(dummies)} dummies")
+    assert active == expected

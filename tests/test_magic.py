@@ -121,3 +121,11 @@ def test_moved_drawing_keeps_its_shapes():
     script = magic.Script("top")
     script.extend(moved)
     assert "box values 2.000um -1.000um 3.000um 0.000um\npaint metal1" in script.text()
+
+
+def test_via3_reaches_metal4():
+    contacts, pads = magic.via_contacts("met3", "met4", x=0, y=0)
+    (contact, area), = contacts
+    assert contact.magic == "via3"
+    assert area.width == 0.32
+    assert pads["met4"].width == pytest.approx(0.33)

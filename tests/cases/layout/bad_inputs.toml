@@ -135,3 +135,97 @@ w = 1.0
 l = 10.0
 fingers = 1
 error = "outside 2 um to 30 um"
+
+[[row]]
+case = "empty pattern"
+sizes = { pattern = "" }
+error = "must be a string of unit letters"
+
+[[row]]
+case = "empty row"
+sizes = { pattern = "ABBA//ABBA" }
+error = "has an empty row"
+
+[[row]]
+case = "rows of unequal length"
+sizes = { pattern = "ABBA/AB" }
+error = "differ in length"
+
+[[row]]
+case = "lower-case letter"
+sizes = { pattern = "AbBA" }
+error = "no unit letters"
+
+[[row]]
+case = "dummies only"
+sizes = { pattern = "DD/DD", nets = { A = { d = "X", g = "G", s = "S" } } }
+error = "no active unit"
+
+[[row]]
+case = "letter without nets"
+sizes = { pattern = "ABCBA" }
+error = "no entry for C"
+
+[[row]]
+case = "net table entry not in the pattern"
+sizes = { pattern = "AA" }
+error = "B are not in the pattern"
+
+[[row]]
+case = "terminal missing"
+sizes = { pattern = "A", nets = { A = { d = "X", g = "G" } } }
+error = "needs exactly the nets d, g and s"
+
+[[row]]
+case = "dummy letter in the net table"
+sizes = { pattern = "A", nets = { A = { d = "X", g = "G", s = "S" }, D = { d = "Y", g = "G", s = "S" } } }
+error = "other than D"
+
+[[row]]
+case = "net name that a label cannot hold"
+sizes = { pattern = "A", nets = { A = { d = "X;Y", g = "G", s = "S" } } }
+error = "net name"
+
+[[row]]
+case = "zero width"
+sizes = { w = 0.0 }
+error = "width must be above zero"
+
+[[row]]
+case = "ring of the wrong kind"
+sizes = { device = "pfet", ring = "ptap" }
+error = "needs a ntap ring"
+
+[[row]]
+case = "rail narrower than a via"
+sizes = { rail_width = 0.2 }
+error = "rail width"
+
+[[row]]
+case = "unknown parameter"
+sizes = { fingers = 2 }
+error = "unknown row parameters"
+
+[[interleave]]
+case = "no counts"
+counts = {}
+rows = 1
+error = "needs a count"
+
+[[interleave]]
+case = "dummy letter"
+counts = { D = 2 }
+rows = 1
+error = "other than D"
+
+[[interleave]]
+case = "zero count"
+counts = { A = 0 }
+rows = 1
+error = "finger count must be above zero"
+
+[[interleave]]
+case = "more rows than units"
+counts = { A = 2, B = 1 }
+rows = 4
+error = "cannot fill 4 rows"

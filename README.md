@@ -1,6 +1,6 @@
 # Lufoc
 
-Lufoc is a Python library of matched layout primitives for the SKY130 g5v0d10v5 devices at 3.3 V. The primitives write Magic Tcl: common-centroid pairs, cascode mirrors, unit-current arrays, res_xhigh_po ladders with dummies, MIM pairs and guard rings. The library is proved by `ia_top`, a calibrated instrumentation amplifier with a 6-bit trim DAC for on-chip differential temperature sensors. Every cell is drawn by the library, extracted by Magic, compared with its schematic by netgen and simulated again after extraction.
+Lufoc is a Python library of matched layout primitives for the SKY130 g5v0d10v5 devices at 3.3 V. The primitives write Magic Tcl: common-centroid pairs, rows of unit fingers, cascode mirrors, unit-current arrays, res_xhigh_po ladders with dummies, MIM pairs and guard rings. The library is proved by `ia_top`, a calibrated instrumentation amplifier with a 6-bit trim DAC for on-chip differential temperature sensors. Every cell is drawn by the library, extracted by Magic, compared with its schematic by netgen and simulated again after extraction.
 
 ## Getting started
 
