@@ -29,7 +29,7 @@ First review
      - A 64 ms transient at a 1 us step took 36 s, so the ``cal`` runs alone would fill 45 minutes on two cores and CI would take about 74 minutes.
      - high
      - The ``cal`` transient uses a 20 us maximum step with breakpoints at the phase edges, and each run must finish within 15 s of one core.
-     - Measured step times in ``doc/ci_time.rst``, renewed with every change to CI. The ``cal`` testbench comes with ``ia_core``.
+     - Measured step times in CI times, renewed with every change to CI. The ``cal`` testbench comes with ``ia_core``.
    * - 4
      - At trim code 0 only leakage feeds MREF, the subtraction pair is almost off, and +1.5 mV stays uncorrected while VALID still rises.
      - medium
@@ -80,3 +80,28 @@ These cases were found by reading the plan, without simulation. Neither can be s
      - medium
      - The datasheet will state a maximum load of 10 pF from each output to VSS. The ``cal``, ``top`` and ``loop`` testbenches carry it, and ``ia_ota_fd`` gets a row for its common-mode phase margin with that load.
      - The OTA row comes with ``ia_ota_fd``, the testbenches with ``ia_core`` and ``ia_top``. Their pending rows carry the rule.
+
+Found in design
+---------------
+
+These cases came up while ``ia_opamp`` was designed. They are not findings of either review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Held by
+   * - D1
+     - No current flows in R_G for a common-mode signal, so each stage-1 op-amp is a unity-gain follower through R_F = 190 kOhm. R_F and the op-amp's input capacitance form a pole near the follower's crossover, which a gain-of-20 testbench never shows.
+     - medium
+     - The op-amp has a nulling device in series with its Miller capacitor, and the capacitor was enlarged to 29.5 um square for margin at ff_cold.
+     - Row ``opamp_pm_unity`` at every corner. At the ss_cold crossing it reads 58.8 degrees, which Corner crossings lists as a miss.
+   * - D2
+     - The res_xhigh_po model's voltage coefficient turns a segment's resistance negative beyond about 58 V. Newton and gmin stepping can converge on that branch, with outputs outside the rails and the measured figures wrong.
+     - medium
+     - Each testbench resistor is one device, Newton gets a guess for every inner net, and the testbench stops with an error when an output or feedback node lies outside the rails.
+     - ``tests/test_opamp_bench.py`` runs the testbench with outputs just inside and just outside the rail.

@@ -24,15 +24,17 @@ Both create a Python environment in `build/venv` with the packages that `pyproje
 | `benches/` | testbench templates |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the library's tests, with inputs in `tests/cases` and planted faults in `tests/faults` |
-| `doc/` | design review, testbenches and CI times |
+| `doc/` | cell guides, design review, corner crossings and CI times |
 
 Every device size of a cell lives in its `sizes.toml`, which both the layout script and the schematic template read. Build outputs (GDS, Magic files, netlists, simulation results) stay in `build/` and are never committed.
 
 ## Sign-off
 
-`signoff/lufoc.toml` lists the cells built so far, the testbenches and the project's own rows. It includes `signoff/lufoc.limits.toml`, the specification, which is a locked copy and must not be edited. `signoff lock` compares both locked files with their originals. Run a single testbench while you work:
+`signoff/lufoc.toml` lists the cells built so far and the testbenches. It includes `signoff/lufoc.limits.toml`, the specification, which is a locked copy and must not be edited, and `signoff/rows.toml`, the project's own rows. `signoff lock` compares the locked limits and the pending list with their originals. Run a single testbench while you work (after `make views`):
 
 ```
 signoff sim signoff/lufoc.toml opamp --corner ss_hot
 signoff sim signoff/lufoc.toml opamp --schematic --samples 40
 ```
+
+`signoff/crossings.toml` holds the corners that cross the specification's four. It is run by hand, not in CI, for example `signoff sim signoff/crossings.toml opamp --corner ss_cold`.
