@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the instrumentation amplifier was reviewed twice before the cells were drawn. The first review worked concrete cases through the design for normal operation, for limits and mode changes, and for the budgets. The second added two cases found by reading the plan and the specification. Each finding below states the case that fails, the fix in the design, and the row or run that holds it. Where that row or run belongs to a cell that is not built yet, the table says so, and the item stays in ``signoff/pending`` until it lands.
+The plan of the instrumentation amplifier was reviewed twice before the cells were drawn. The first review worked concrete cases through the design for normal operation, for limits and mode changes, and for the budgets. The second added two cases found by reading the plan and the specification. Each finding below states the case that fails, the fix in the design, and the row or run that holds it. The figures of the first review come from its own single-thread ngspice probes of the kit's models and from arithmetic, not from runs of this project. Where that row or run belongs to a cell that is not built yet, the table says so, and the item stays in ``signoff/pending`` until it lands.
 
 First review
 ------------

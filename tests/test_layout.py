@@ -48,19 +48,23 @@ def tools():
         pytest.fail(str(error))
 
 
+def build_each(cases, draw, folder, say):
+    """Each case drawn into its own cell and built, with its Magic DRC."""
+    results = {}
+    for name, sizes in cases.items():
+        say(f"building {name} in {folder}")
+        script = magic.Script(name)
+        drawn = draw(script, sizes, cache=folder / "devices")
+        build = magic.run(script, folder)
+        say(f"checking {name} with Magic's full DRC")
+        results[name] = (drawn, build, magic.drc(name, folder))
+    return results
+
+
 @pytest.fixture(scope="module")
 def built(tools, tmp_path_factory, say):
     """Each pair of cells.toml built into its own cell, with its Magic DRC."""
-    folder = tmp_path_factory.mktemp("layout")
-    results = {}
-    for name, sizes in CELLS.items():
-        say(f"building {name} in {folder}")
-        script = magic.Script(name)
-        pair = common_centroid_pair(script, sizes, cache=folder / "devices")
-        build = magic.run(script, folder)
-        say(f"checking {name} with Magic's full DRC")
-        results[name] = (pair, build, magic.drc(name, folder))
-    return results
+    return build_each(CELLS, common_centroid_pair, tmp_path_factory.mktemp("layout"), say)
 
 
 def read_devices(netlist):
@@ -291,16 +295,7 @@ def test_interleave_keeps_counts_and_centres_even_devices(counts, rows):
 @pytest.fixture(scope="module")
 def built_rows(tools, tmp_path_factory, say):
     """Each row of rows.toml built into its own cell, with its Magic DRC."""
-    folder = tmp_path_factory.mktemp("rows")
-    results = {}
-    for name, sizes in ROWS.items():
-        say(f"building {name} in {folder}")
-        script = magic.Script(name)
-        row = device_row(script, sizes, cache=folder / "devices")
-        build = magic.run(script, folder)
-        say(f"checking {name} with Magic's full DRC")
-        results[name] = (row, build, magic.drc(name, folder))
-    return results
+    return build_each(ROWS, device_row, tmp_path_factory.mktemp("rows"), say)
 
 
 @pytest.mark.parametrize("name", ROWS)
