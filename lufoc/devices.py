@@ -67,6 +67,15 @@ class Unit:
 class Device:
     name = ""
     kind = ""
+    kinds = {}
+
+    def __init__(self, kind, w, l):
+        if kind not in self.kinds:
+            raise DeviceError(f"unknown {self.__class__.__name__.lower()} {kind!r} (one of {', '.join(self.kinds)})")
+        self.kind = kind
+        self.name = self.kinds[kind]
+        self.w = positive_size(w, "width")
+        self.l = positive_size(l, "length")
 
     def parameters(self):
         raise NotImplementedError
@@ -105,13 +114,10 @@ class Device:
 class Transistor(Device):
     """A g5v0d10v5 MOSFET drawn as fingers of nf = 1 units, each w wide and l long."""
 
+    kinds = TRANSISTORS
+
     def __init__(self, kind, w, l, fingers=1):
-        if kind not in TRANSISTORS:
-            raise DeviceError(f"unknown transistor {kind!r} (one of {', '.join(TRANSISTORS)})")
-        self.kind = kind
-        self.name = TRANSISTORS[kind]
-        self.w = positive_size(w, "width")
-        self.l = positive_size(l, "length")
+        super().__init__(kind, w, l)
         self.fingers = finger_count(fingers)
         if self.w < 0.42:
             raise DeviceError(f"width {self.w} um is below the minimum of 0.42 um")
@@ -141,13 +147,10 @@ class Transistor(Device):
 class Capacitor(Device):
     """A cap_mim_m3_1 unit of w by l."""
 
+    kinds = CAPACITORS
+
     def __init__(self, kind, w, l):
-        if kind not in CAPACITORS:
-            raise DeviceError(f"unknown capacitor {kind!r} (one of {', '.join(CAPACITORS)})")
-        self.kind = kind
-        self.name = CAPACITORS[kind]
-        self.w = positive_size(w, "width")
-        self.l = positive_size(l, "length")
+        super().__init__(kind, w, l)
         for value, what in ((self.w, "width"), (self.l, "length")):
             if not 2.0 <= value <= 30.0:
                 raise DeviceError(f"MIM {what} {value} um is outside 2 um to 30 um")

@@ -1,7 +1,7 @@
 """Common-centroid pair"""
 
 from lufoc import devices, magic
-from lufoc.primitives.device_row import VIA_PAD, Placed, Rail, Row, RowError, check_nets, check_rail, check_ring, draw
+from lufoc.primitives.device_row import VIA_PAD, Placed, Rail, Row, RowError, check_nets, check_rail, check_ring, draw, filled
 
 # One row, or two rows with ABAB above BABA
 ORDERS = ("ABBA", "ABAB/BABA")
@@ -48,11 +48,7 @@ def sequence(order, fingers):
 
 def checked(sizes):
     """The pair's parameters with defaults filled in, or PairError."""
-    values = common_centroid_pair_defaults()
-    unknown = set(sizes or {}) - set(values)
-    if unknown:
-        raise PairError(f"unknown pair parameters: {', '.join(sorted(unknown))}")
-    values.update(sizes or {})
+    values = filled(common_centroid_pair_defaults(), sizes, PairError, "pair")
 
     transistor = devices.Transistor(values["device"], values["w"], values["l"], values["fingers"])
     rows = sequence(values["order"], transistor.fingers)

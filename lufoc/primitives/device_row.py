@@ -117,13 +117,17 @@ def check_rail(width):
     return float(width)
 
 
+def filled(defaults, sizes, error, what):
+    """defaults updated with sizes, or error if sizes hold a key that defaults lack."""
+    unknown = set(sizes or {}) - set(defaults)
+    if unknown:
+        raise error(f"unknown {what} parameters: {', '.join(sorted(unknown))}")
+    return {**defaults, **(sizes or {})}
+
+
 def checked(sizes):
     """The row's parameters with defaults filled in, or RowError."""
-    values = device_row_defaults()
-    unknown = set(sizes or {}) - set(values)
-    if unknown:
-        raise RowError(f"unknown row parameters: {', '.join(sorted(unknown))}")
-    values.update(sizes or {})
+    values = filled(device_row_defaults(), sizes, RowError, "row")
 
     transistor = devices.Transistor(values["device"], values["w"], values["l"])
     rows = split_pattern(values["pattern"])
