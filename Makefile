@@ -1,11 +1,11 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
-export PYTHONPATH := $(CURDIR)
 
 CELLS := ia_opamp
 BENCHES := opamp
 LIBRARY := $(wildcard lufoc/*.py lufoc/primitives/*.py)
+RENDERING := lufoc/netlist.py lufoc/devices.py lufoc/kit.py
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -17,19 +17,19 @@ all: signoff
 
 views: $(NETLISTS) $(LAYOUTS) $(DECKS)
 
-# install the packages that pyproject.toml lists
+# install the library itself, with the packages that pyproject.toml lists
 $(VENV)/ready: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q $$($(VENV)/bin/python -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-build/netlist/%.spice: cells/%/schematic.spice.j2 cells/%/sizes.toml lufoc/netlist.py $(VENV)/ready
+build/netlist/%.spice: cells/%/schematic.spice.j2 cells/%/sizes.toml $(RENDERING) $(VENV)/ready
 	$(PYTHON) -m lufoc.netlist $< $@ --sizes cells/$*/sizes.toml
 
 build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml cells/%/schematic.spice.j2 $(LIBRARY) $(VENV)/ready
 	$(PYTHON) cells/$*/layout.py $@
 
-build/benches/%.sp: benches/%.sp.j2 lufoc/netlist.py $(VENV)/ready
+build/benches/%.sp: benches/%.sp.j2 $(RENDERING) $(VENV)/ready
 	$(PYTHON) -m lufoc.netlist $< $@
 
 signoff: views

@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 import numbers
 import pathlib
 import re
@@ -18,22 +19,58 @@ TAP_CONTACT = 0.17        # licon.1
 TAP_OVER_CONTACT = 0.12   # licon.7
 LI_OVER_CONTACT = 0.08    # li.5
 
-TRANSISTORS = {
-    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
-    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+
+@dataclasses.dataclass(frozen=True)
+class Kind:
+    """A device that the library draws. Widths and lengths are (least, greatest) in um."""
+    model: str
+    transistor: bool
+    body: str | None
+    ring: str | None
+    diffusion: str | None
+    width: tuple
+    length: tuple
+
+
+# Device kinds
+KINDS = {
+    "nfet": Kind("sky130_fd_pr__nfet_g5v0d10v5", transistor=True, body="vss", ring="ptap", diffusion="mvndiff",
+                 width=(0.42, math.inf), length=(0.5, math.inf)),
+    "pfet": Kind("sky130_fd_pr__pfet_g5v0d10v5", transistor=True, body="vdd", ring="ntap", diffusion="mvpdiff",
+                 width=(0.42, math.inf), length=(0.5, math.inf)),
+    "mim": Kind("sky130_fd_pr__cap_mim_m3_1", transistor=False, body=None, ring=None, diffusion=None,
+                width=(2.0, 30.0), length=(2.0, 30.0)),
 }
-CAPACITORS = {
-    "mim": "sky130_fd_pr__cap_mim_m3_1",
-}
+TRANSISTORS = {name: kind.model for name, kind in KINDS.items() if kind.transistor}
+CAPACITORS = {name: kind.model for name, kind in KINDS.items() if not kind.transistor}
+BODY_NETS = {name: kind.body for name, kind in KINDS.items() if kind.body is not None}
+
+# A unit count above this is taken for a typing slip. It is four times the 64
+# units of a 6-bit trim DAC, and Magic draws every unit as its own instance.
+MAX_UNITS = 256
 
 
 class DeviceError(LayoutError):
     pass
 
 
+def device_kind(name):
+    if not isinstance(name, str) or name not in KINDS:
+        raise DeviceError(f"unknown device kind {name!r} (one of {', '.join(KINDS)})")
+    return KINDS[name]
+
+
 def positive_size(value, what):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise DeviceError(f"{what} must be a number, not {value!r}")
+
+    # Refuse NaN before comparing, because every comparison with NaN is false
+    try:
+        finite = math.isfinite(value)
+    except OverflowError:
+        finite = False
+    if not finite:
+        raise DeviceError(f"{what} must be a finite number, not {value}")
     if value <= 0:
         raise DeviceError(f"{what} must be above zero, not {value}")
     # Generators centre the unit on its origin, so half a size must be on the grid
@@ -42,11 +79,32 @@ def positive_size(value, what):
     return float(value)
 
 
+def device_size(kind, what, value):
+    """value as the width or length of a device of kind, within the kind's limits."""
+    low, high = getattr(device_kind(kind), what)
+    value = positive_size(value, what)
+    if value < low and high == math.inf:
+        raise DeviceError(f"{what} {value} um is below the minimum of {low:g} um")
+    if not low <= value <= high:
+        raise DeviceError(f"{what} {value} um is outside {low:g} um to {high:g} um")
+    return value
+
+
 def finger_count(value):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise DeviceError(f"finger count must be a whole number, not {value!r}")
     if value <= 0:
         raise DeviceError(f"finger count must be above zero, not {value}")
+    return int(value)
+
+
+def unit_count(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise DeviceError(f"unit count must be a whole number, not {value!r}")
+    if value < 1:
+        raise DeviceError(f"unit count must be at least 1, not {value}")
+    if value > MAX_UNITS:
+        raise DeviceError(f"unit count must be at most {MAX_UNITS}, not {value}")
     return int(value)
 
 
@@ -74,8 +132,8 @@ class Device:
             raise DeviceError(f"unknown {self.__class__.__name__.lower()} {kind!r} (one of {', '.join(self.kinds)})")
         self.kind = kind
         self.name = self.kinds[kind]
-        self.w = positive_size(w, "width")
-        self.l = positive_size(l, "length")
+        self.w = device_size(kind, "width", w)
+        self.l = device_size(kind, "length", l)
 
     def parameters(self):
         raise NotImplementedError
@@ -119,14 +177,14 @@ class Transistor(Device):
     def __init__(self, kind, w, l, fingers=1):
         super().__init__(kind, w, l)
         self.fingers = finger_count(fingers)
-        if self.w < 0.42:
-            raise DeviceError(f"width {self.w} um is below the minimum of 0.42 um")
-        if self.l < 0.5:
-            raise DeviceError(f"length {self.l} um is below the minimum of 0.5 um")
 
     @property
     def ring(self):
-        return "ntap" if self.kind == "pfet" else "ptap"
+        return KINDS[self.kind].ring
+
+    @property
+    def body(self):
+        return KINDS[self.kind].body
 
     def parameters(self):
         # One finger per unit, no guard ring of the generator's own, gate contact on top
@@ -139,7 +197,7 @@ class Transistor(Device):
             raise magic.MagicError(f"{cell}: expected three metal1 shapes, found {len(strips)}")
         gate = max(strips, key=lambda rect: rect.y1)
         drain, source = sorted((rect for rect in strips if rect is not gate), key=lambda rect: rect.x0)
-        diffusion = magic.bounding(layers.get("mvndiff" if self.kind == "nfet" else "mvpdiff", []))
+        diffusion = magic.bounding(layers.get(KINDS[self.kind].diffusion, []))
         everything = magic.bounding(rect for name, rects in layers.items() for rect in rects)
         return Unit(cell, everything, {"d": drain, "g": gate, "s": source}, layers, diffusion)
 
@@ -148,12 +206,6 @@ class Capacitor(Device):
     """A cap_mim_m3_1 unit of w by l."""
 
     kinds = CAPACITORS
-
-    def __init__(self, kind, w, l):
-        super().__init__(kind, w, l)
-        for value, what in ((self.w, "width"), (self.l, "length")):
-            if not 2.0 <= value <= 30.0:
-                raise DeviceError(f"MIM {what} {value} um is outside 2 um to 30 um")
 
     def parameters(self):
         return {"w": self.w, "l": self.l, "nx": 1, "ny": 1}

@@ -5,9 +5,44 @@ import tomllib
 
 import jinja2
 
+from lufoc import devices
+
+# Template values of the library's own, which no size entry or --set may shadow
+OWN_VALUES = {"body": devices.BODY_NETS}
+
 
 class NetlistError(Exception):
     pass
+
+
+def check_entry(path, entry, values):
+    """Refuse a device entry whose kind, width, length or unit count the kit cannot draw."""
+    def failure(key, message):
+        return NetlistError(f"{path} [{entry}] {key}: {message}")
+
+    try:
+        kind = devices.device_kind(values["kind"])
+    except devices.DeviceError as error:
+        raise failure("kind", error) from error
+
+    # Check sizes against the kind's limits
+    for key, what in (("w", "width"), ("l", "length")):
+        if key not in values:
+            raise failure(key, f"{what} is missing")
+        try:
+            devices.device_size(values["kind"], what, values[key])
+        except devices.DeviceError as error:
+            raise failure(key, error) from error
+
+    # Check the unit count, which every transistor needs
+    if "units" not in values:
+        if kind.transistor:
+            raise failure("units", "unit count is missing")
+        return
+    try:
+        devices.unit_count(values["units"])
+    except devices.DeviceError as error:
+        raise failure("units", error) from error
 
 
 def read_sizes(path):
@@ -21,6 +56,11 @@ def read_sizes(path):
         raise NetlistError(f"{path}: {error}") from error
     if not sizes:
         raise NetlistError(f"{path}: no sizes")
+
+    # Check every device entry, which is a table with a kind
+    for entry, values in sizes.items():
+        if isinstance(values, dict) and "kind" in values:
+            check_entry(path, entry, values)
     return sizes
 
 
@@ -35,9 +75,13 @@ def render(template_path, sizes_path=None, **values):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    context = dict(values)
-    if sizes_path is not None:
-        context.update(read_sizes(sizes_path))
+    sizes = {} if sizes_path is None else read_sizes(sizes_path)
+    for name in OWN_VALUES:
+        if name in sizes:
+            raise NetlistError(f"{sizes_path}: entry [{name}] clashes with the library's own template value {name}")
+        if name in values:
+            raise NetlistError(f"{template_path}: value {name} clashes with the library's own template value {name}")
+    context = {**OWN_VALUES, **values, **sizes}
     try:
         return environment.get_template(template_path.name).render(**context)
     except jinja2.UndefinedError as error:

@@ -10,7 +10,7 @@ import subprocess
 import numpy
 import pytest
 
-from lufoc import netlist
+from lufoc import kit, netlist
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases" / "opamp_bench"
@@ -24,20 +24,12 @@ CIN = 0.2e-12
 RF = 190e3
 
 
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    library = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"no kit library at {library}"
-    return library
-
-
 def run_bench(folder, model=CASES / "two_pole.spice", vos=VOS):
     """Render the bench, run it at tt on the model, and return the figures and the exit code."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     lines = netlist.render(BENCH).splitlines()
     header = [
-        f".lib {kit_library()} tt",
+        f".lib {kit.spice_library()} tt",
         ".param vdd=3.3",
         ".temp 27",
         ".option gmin=1e-15",
@@ -55,7 +47,8 @@ def run_bench(folder, model=CASES / "two_pole.spice", vos=VOS):
         match = re.match(r"^(\w+)\s+=\s+(\S+)", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return figures, result.returncode, result.stdout
+    # Keep stderr too, where ngspice reports a netlist that it cannot read
+    return figures, result.returncode, result.stdout + result.stderr
 
 
 def crossing(loop):
@@ -136,4 +129,5 @@ def test_missing_op_amp_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* no op-amp\n")
     values, status, output = run_bench(tmp_path, model=empty)
-    assert status != 0 or not values
+    assert status != 0
+    assert re.search(r"^Error: unknown subckt: x\w+( \w+)* ia_opamp$", output, re.M), output[-2000:]

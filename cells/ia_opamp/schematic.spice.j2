@@ -2,7 +2,7 @@
 {#- The kit draws one mismatch sample for a device with m units, at the area of one unit.
     mult gives that draw the area of the whole device, and netgen drops it before LVS. #}
 {%- macro fet(name, drain, gate, source, size) %}
-x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "vss" if size.kind == "nfet" else "vdd" }} sky130_fd_pr__{{ size.kind }}_g5v0d10v5 w={{ size.w }} l={{ size.l }} m={{ size.units }} mult={{ size.units }}
+x{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body[size.kind] }} sky130_fd_pr__{{ size.kind }}_g5v0d10v5 w={{ size.w }} l={{ size.l }} m={{ size.units }} mult={{ size.units }}
 {%- endmacro %}
 
 .subckt ia_opamp inp inn out ibias vdd vss

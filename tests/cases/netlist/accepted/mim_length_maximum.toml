@@ -1,0 +1,4 @@
+[pair]
+kind = "mim"
+w = 10.0
+l = 30.0

@@ -1,0 +1,4 @@
+[pair]
+kind = "mim"
+w = 30.0
+l = 10.0

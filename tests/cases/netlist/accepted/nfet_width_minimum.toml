@@ -1,0 +1,5 @@
+[pair]
+kind = "nfet"
+w = 0.42
+l = 4.0
+units = 2

@@ -1,0 +1,5 @@
+[pair]
+kind = "nfet"
+w = 5
+l = 4
+units = 2

@@ -1,0 +1,11 @@
+[pair]
+kind = "nfet"
+w = 5.0
+l = 4.0
+units = 2
+
+[body]
+kind = "nfet"
+w = 5.0
+l = 4.0
+units = 2

@@ -1,0 +1,11 @@
+[mirror]
+kind = "nfet"
+w = 2.0
+l = 10.0
+units = 2
+
+[pair]
+kind = "pfet"
+w = 5.0
+l = nan
+units = 2

@@ -1,0 +1,10 @@
+[mirror]
+kind = "nfet"
+w = 2.0
+l = 10.0
+units = 2
+
+[pair]
+kind = "mim"
+w = 10.0
+l = 30.01

@@ -1,0 +1,11 @@
+[mirror]
+kind = "nfet"
+w = 2.0
+l = 10.0
+units = 2
+
+[pair]
+kind = "nfet"
+w = nan
+l = 4.0
+units = 2
