@@ -1,12 +1,15 @@
 """Magic Tcl writer and batch runner"""
 
 import dataclasses
+import hashlib
 import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+
+from lufoc import kit
 
 GRID = 0.005
 TIMEOUT = 900
@@ -242,6 +245,7 @@ class Drawing:
     def __init__(self):
         self.operations = []
         self.instances = set()
+        self.children = {}
 
     # Shapes
 
@@ -314,6 +318,17 @@ class Drawing:
         placed = None if bbox is None else transform(bbox, x, y, orientation)
         self.operations.append(("place", cell, instance, snap(x), snap(y), orientation, placed))
 
+    def instance(self, cell, instance, x, y, orientation="N"):
+        """Place a Cell of the library; returns the Instance, whose ports are in this drawing's frame."""
+        if not isinstance(cell, Cell):
+            raise LayoutError(f"instance {instance} must place a Cell, not {cell!r}")
+        known = self.children.get(cell.cell)
+        if known is not None and known is not cell and known.text() != cell.text():
+            raise LayoutError(f"two different cells are named {cell.cell}")
+        self.place(cell.cell, instance, x, y, orientation, cell.bbox)
+        self.children[cell.cell] = cell
+        return Instance(cell, instance, snap(x), snap(y), orientation)
+
     # Whole drawings
 
     def extent(self):
@@ -331,6 +346,7 @@ class Drawing:
     def moved(self, dx, dy):
         copy = Drawing()
         copy.instances = set(self.instances)
+        copy.children = dict(self.children)
         for operation in self.operations:
             kind = operation[0]
             if kind == "paint":
@@ -352,7 +368,11 @@ class Drawing:
         twice = self.instances & other.instances
         if twice:
             raise LayoutError(f"instances placed twice: {', '.join(sorted(twice))}")
+        for name, cell in other.children.items():
+            if name in self.children and self.children[name] is not cell and self.children[name].text() != cell.text():
+                raise LayoutError(f"two different cells are named {name}")
         self.instances |= other.instances
+        self.children.update(other.children)
         self.operations += other.operations
 
 
@@ -370,19 +390,26 @@ class Script(Drawing):
         self.gencells = {}
 
     def gencell(self, device, parameters):
-        """A cell drawn by the kit's own generator, made once per script; returns its Tcl variable."""
+        """A cell drawn by the kit's own generator; returns the Tcl word that names it.
+
+        Every script of one build shares the array lufoc_device, so a device of
+        the same parameters is generated once however many cells place it.
+        """
         check_name(device, "device")
         words = " ".join(f"{key} {tcl_value(value)}" for key, value in parameters.items())
-        if (device, words) not in self.gencells:
-            self.gencells[(device, words)] = f"gencell{len(self.gencells)}"
-        return "$" + self.gencells[(device, words)]
+        key = "d" + hashlib.sha1(f"{device} {words}".encode()).hexdigest()[:10]
+        self.gencells[(device, words)] = key
+        return f"$lufoc_device({key})"
 
     def text(self):
         lines = [f"# {self.cell}", "", f"load {self.cell} -silent", "box values 0 0 0 0"]
         if self.gencells:
             lines += ["", "# Generate the device cells"]
-            for (device, words), variable in self.gencells.items():
-                lines.append(f"set {variable} [magic::gencell_makecell sky130::{device} {words}]")
+            for (device, words), key in self.gencells.items():
+                lines.append(f"if {{![info exists lufoc_device({key})]}} {{")
+                lines.append(f"    set lufoc_device({key}) [magic::gencell_makecell sky130::{device} {words}]")
+                lines.append("}")
+            lines += [f"load {self.cell}", "box values 0 0 0 0"]
 
         for operation in self.operations:
             kind = operation[0]
@@ -416,6 +443,113 @@ class Script(Drawing):
         return "\n".join(lines) + "\n"
 
 
+@dataclasses.dataclass(frozen=True)
+class Port:
+    """Where a net of a cell may be joined: a rectangle on one layer."""
+    layer: str
+    rect: Rect
+
+
+class Cell(Script):
+    """A Magic cell of the library, with its ports.
+
+    A primitive or an assembled cell is drawn once into a Cell and placed as
+    an instance wherever it is used. ports maps each net to the rectangles
+    where it may be joined, in the cell's own frame, and bbox is the box that
+    its neighbours keep clear of.
+    """
+
+    def __init__(self, name):
+        super().__init__(name)
+        self.ports = {}
+        self.classes = {}
+        self.bbox = None
+        self.info = {}
+
+    def add_port(self, net, layer, rect, direction=None, use=None):
+        """A place where net may be joined.
+
+        Only the first of a net is labelled, because Magic warns of a label on
+        two pieces that only a placed cell joins.
+        """
+        magic_type(layer)
+        net_word(net)
+        if net not in self.ports:
+            self.label(net, layer, rect)
+            self.classes[net] = (direction, use)
+        self.ports.setdefault(net, []).append(Port(layer, rect))
+
+    def text(self):
+        # The first label of each port net becomes a Magic port, in order of the nets
+        text = super().text()
+        order = {net: index + 1 for index, net in enumerate(self.ports)}
+        lines, made = [], set()
+        for line in text.splitlines():
+            lines.append(line)
+            words = line.split()
+            if len(words) == 4 and words[0] == "label" and words[2] == "c":
+                net = words[1].strip("{}")
+                if net in order and net not in made:
+                    made.add(net)
+                    lines.append(f"port make {order[net]}")
+                    direction, use = self.classes.get(net, (None, None))
+                    if direction is not None:
+                        lines.append(f"port class {direction}")
+                    if use is not None:
+                        lines.append(f"port use {use}")
+        return "\n".join(lines) + "\n"
+
+    def finish(self, bbox=None):
+        """Fix the cell's box, by default the extent of its drawing."""
+        self.bbox = self.extent() if bbox is None else bbox
+        return self
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    cell: Cell
+    name: str
+    x: float
+    y: float
+    orientation: str
+
+    @property
+    def bbox(self):
+        return transform(self.cell.bbox, self.x, self.y, self.orientation)
+
+    def ports(self, net):
+        if net not in self.cell.ports:
+            raise LayoutError(f"{self.cell.cell} has no port {net}")
+        return [Port(port.layer, transform(port.rect, self.x, self.y, self.orientation))
+                for port in self.cell.ports[net]]
+
+    @property
+    def nets(self):
+        return list(self.cell.ports)
+
+
+# Cells drawn so far, by name, so that one drawn twice is the same cell
+LIBRARY = {}
+
+
+def cached(name, draw):
+    """The cell called name, drawn by draw() the first time it is asked for."""
+    check_name(name, "cell name")
+    if name not in LIBRARY:
+        cell = draw()
+        if cell.cell != name:
+            raise LayoutError(f"asked for {name}, drew {cell.cell}")
+        LIBRARY[name] = cell
+    return LIBRARY[name]
+
+
+def cell_name(kind, parameters, words=()):
+    """A cell name from a kind, readable words and a digest of every parameter."""
+    digest = hashlib.sha1(repr(sorted(parameters.items())).encode()).hexdigest()[:6]
+    readable = "_".join(re.sub(r"[^A-Za-z0-9]", "p", str(word)) for word in words)
+    return "_".join(part for part in (kind, readable, digest) if part)
+
+
 def metal_rule(layer):
     if layer not in METALS:
         raise LayoutError(f"{layer!r} is not a routing layer (one of {', '.join(METALS)})")
@@ -445,13 +579,10 @@ class Build:
 
 
 def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise MagicError(f"the kit's Magic start-up file is missing: {path}")
-    return path
+    try:
+        return kit.magic_rcfile()
+    except kit.KitError as error:
+        raise MagicError(str(error)) from error
 
 
 def executable():
@@ -462,8 +593,11 @@ def executable():
     return path
 
 
-def batch(folder, name, tcl):
-    """Run tcl in Magic in folder; returns the text of stdout. Raises MagicError on any trouble."""
+def batch(folder, name, tcl, allow=None):
+    """Run tcl in Magic in folder; returns the text of stdout. Raises MagicError on any trouble.
+
+    allow is a pattern of stderr lines that the caller judges itself.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{name}.tcl"
@@ -488,7 +622,8 @@ def batch(folder, name, tcl):
 
     problems = [line for line in done.stdout.splitlines() if TROUBLE.search(line)]
     problems += [line for line in done.stderr.splitlines()
-                 if line.strip() and not any(pattern.search(line) for pattern in BENIGN)]
+                 if line.strip() and not any(pattern.search(line) for pattern in BENIGN)
+                 and not (allow is not None and allow.search(line))]
     if done.returncode != 0:
         problems.insert(0, f"Magic exited with status {done.returncode}")
     elif FINISHED not in done.stdout.splitlines():
@@ -508,20 +643,40 @@ proc lufoc_save {cell} {
 """
 
 
+def descendants(script):
+    """The library cells below script, each once, every cell after the cells it places."""
+    ordered = {}
+    path = [script.cell]
+
+    def visit(cell):
+        for child in cell.children.values():
+            if child.cell in path:
+                raise LayoutError(f"{child.cell} places itself, through {' > '.join(path)}")
+            if child.cell not in ordered:
+                path.append(child.cell)
+                visit(child)
+                path.pop()
+                ordered[child.cell] = child
+    visit(script)
+    return list(ordered.values())
+
+
 def run(script, folder, gds=True):
-    """Build script's cell in folder; the .mag files and the GDS are written there."""
+    """Build script's cell and every library cell below it in folder; the .mag files and the GDS are written there."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = script.cell
     mag, layout = folder / f"{cell}.mag", folder / f"{cell}.gds"
+    cells = descendants(script) + [script]
 
     # Remove the last build, which load would otherwise open and draw over
-    for stale in (mag, layout):
+    for stale in [*folder.glob("*.mag"), layout]:
         stale.unlink(missing_ok=True)
-    drawing = folder / f"{cell}.tcl"
-    drawing.write_text(script.text())
+    for each in cells:
+        (folder / f"{each.cell}.tcl").write_text(each.text())
 
-    tcl = f"source {cell}.tcl\n{SAVE}\nload {cell}\nlufoc_save {cell}\n"
+    tcl = "".join(f"source {each.cell}.tcl\n" for each in cells)
+    tcl += f"{SAVE}\nload {cell}\nlufoc_save {cell}\n"
     if gds:
         tcl += f"gds write {cell}.gds\n"
     batch(folder, f"{cell}_build", tcl)
@@ -592,24 +747,45 @@ load {cell}
 select top cell
 expand
 extract do local
-extract no all
+{parasitics}
 extract all
-ext2spice lvs
+for {{set index 1}} {{$index <= [feedback count]}} {{incr index}} {{
+    feedback find $index
+}}
+{netlist}
 ext2spice hierarchy off
 ext2spice subcircuit top on
+ext2spice cthresh 0
 ext2spice -o {cell}.spice
 """
+DEVICES_ONLY = ("extract no all", "ext2spice lvs")
+WITH_CAPACITANCE = ("extract do capacitance\nextract do coupling\nextract no resistance", "ext2spice format ngspice")
+
+FEEDBACK = re.compile(r"^Feedback #\d+: (.*)$")
+
+# Magic's summary of extraction warnings, which batch() would report without their reasons
+WARNINGS = re.compile(r"^Total of \d+ warnings?\.$|^\S+: \d+ warnings?$")
 
 
-def extract(cell, folder):
-    """A flat SPICE netlist of the built cell, extracted by Magic; returns its path."""
+def extract(cell, folder, capacitance=False):
+    """A flat SPICE netlist of the built cell, extracted by Magic; returns its path.
+
+    With capacitance, the netlist also holds the wiring's capacitors, to the substrate and between nets.
+    """
     check_name(cell, "cell name")
     folder = pathlib.Path(folder)
     if not (folder / f"{cell}.mag").is_file():
         raise MagicError(f"no layout of {cell} in {folder}")
     netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
-    batch(folder, f"{cell}_extract", EXTRACT.format(cell=cell))
+    parasitics, form = WITH_CAPACITANCE if capacitance else DEVICES_ONLY
+    text = batch(folder, f"{cell}_extract", EXTRACT.format(cell=cell, parasitics=parasitics, netlist=form),
+                 allow=WARNINGS)
+    reasons = [found[1] for found in map(FEEDBACK.match, text.splitlines()) if found]
+    if reasons:
+        raise MagicError(f"Magic's extraction of {cell} found {len(reasons)} problems:\n" + "\n".join(reasons[:20]))
+    if any(WARNINGS.match(line) for line in text.splitlines()):
+        raise MagicError(f"Magic's extraction of {cell} warned, but gave no reason; see {folder / (cell + '_extract.log')}")
     if not netlist.is_file():
         raise MagicError(f"Magic wrote no netlist for {cell}")
     return netlist

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import tomllib
 
@@ -10,260 +11,126 @@ import pytest
 from lufoc import devices, magic
 from lufoc.magic import LayoutError, Rect
 from lufoc.primitives import common_centroid_pair, device_row, guard_ring, interleave
+from lufoc.primitives.common_centroid_pair import REQUIRED as PAIR_REQUIRED
 from lufoc.primitives.common_centroid_pair import sequence
+from lufoc.primitives.device_row import REQUIRED as ROW_REQUIRED
+
+from netlists import transistors
 
 CASES = pathlib.Path(__file__).parent / "cases" / "layout"
 CELLS = tomllib.loads((CASES / "cells.toml").read_text())
 ROWS = tomllib.loads((CASES / "rows.toml").read_text())
 BAD = tomllib.loads((CASES / "bad_inputs.toml").read_text())
+RING = {"kind": "ptap", "net": "VSS", "width": 6.0, "height": 4.0}
 
 
-@pytest.fixture(scope="session")
-def say(pytestconfig):
-    # Write past pytest's capture, so that the slow Magic steps show as they run
-    capture = pytestconfig.pluginmanager.get_plugin("capturemanager")
-    reporter = pytestconfig.pluginmanager.get_plugin("terminalreporter")
-
-    def write(message):
-        if capture is None or reporter is None:
-            print(f"layout: {message}", flush=True)
-            return
-        with capture.global_and_fixture_disabled():
-            # Start a line of its own after the progress dots of -q
-            if getattr(reporter._tw, "width_of_current_line", 0):
-                reporter.write("\n")
-            reporter.write_line(f"layout: {message}")
-    return write
-
-
-@pytest.fixture(scope="session")
-def tools():
-    # Fail, never skip, when Magic or the kit is missing
-    program = os.environ.get("MAGIC", "magic")
-    if shutil.which(program) is None:
-        pytest.fail(f"Magic ({program}) is not on PATH")
-    try:
-        magic.rcfile()
-    except magic.MagicError as error:
-        pytest.fail(str(error))
-
-
-def build_each(cases, draw, folder, say):
-    """Each case drawn into its own cell and built, with its Magic DRC."""
+def build_each(cases, draw, folder, devices_folder, say):
+    """Each case drawn as its own cell and built in a folder of its own, with its Magic DRC."""
     results = {}
     for name, sizes in cases.items():
-        say(f"building {name} in {folder}")
-        script = magic.Script(name)
-        drawn = draw(script, sizes, cache=folder / "devices")
-        build = magic.run(script, folder)
+        cell = draw(cache=devices_folder, **sizes)
+        say(f"building {name} as {cell.cell}")
+        build = magic.run(cell, folder / name)
         say(f"checking {name} with Magic's full DRC")
-        results[name] = (drawn, build, magic.drc(name, folder))
+        results[name] = (cell, build, magic.drc(cell.cell, build.folder))
     return results
 
 
 @pytest.fixture(scope="module")
-def built(tools, tmp_path_factory, say):
-    """Each pair of cells.toml built into its own cell, with its Magic DRC."""
-    return build_each(CELLS, common_centroid_pair, tmp_path_factory.mktemp("layout"), say)
+def built(tools, tmp_path_factory, devices_folder, say):
+    return build_each(CELLS, common_centroid_pair, tmp_path_factory.mktemp("pairs"), devices_folder, say)
 
 
-def read_devices(netlist):
-    """(model, drain, gate, source, body) of every device line of a flat netlist."""
-    lines = []
-    for line in netlist.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = []
-    for line in lines:
+@pytest.fixture(scope="module")
+def built_rows(tools, tmp_path_factory, devices_folder, say):
+    return build_each(ROWS, device_row, tmp_path_factory.mktemp("rows"), devices_folder, say)
+
+
+def top_labels(mag):
+    """The nets labelled in a .mag file, with the port number of each that is a port."""
+    labels = {}
+    net = None
+    for line in mag.read_text().splitlines():
         words = line.split()
-        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".end"):
-            continue
-        if words[0][0].upper() != "X" or len(words) < 6 or "=" in "".join(words[1:6]):
-            raise AssertionError(f"unparsed netlist line: {line}")
-        found.append((words[5], *words[1:5]))
-    return found
+        if words[:1] == ["flabel"] or words[:1] == ["rlabel"]:
+            net = words[-1]
+            labels.setdefault(net, None)
+        elif words[:1] == ["port"] and net is not None:
+            labels[net] = int(words[1])
+    return labels
 
 
-# Bad input
+# Refused input
+
+def refused_cleanly(case, folder, library):
+    if not case.get("generates_unit"):
+        assert not list(folder.iterdir()), "a refused call ran Magic"
+    assert magic.LIBRARY.keys() == library, "a refused call left a cell"
+
 
 @pytest.mark.parametrize("case", BAD["pair"], ids=[case["case"] for case in BAD["pair"]])
-def test_bad_pair_is_refused_before_writing(case, tmp_path):
+def test_bad_pair_is_refused_by_name(case, tmp_path):
     sizes = {**CELLS["small_pair"], **case["sizes"]}
-    script = magic.Script("refused")
-    with pytest.raises(LayoutError, match=case["error"]):
-        common_centroid_pair(script, sizes, cache=tmp_path / "devices")
-        magic.run(script, tmp_path)
-    assert not list(tmp_path.rglob("*.tcl"))
-    assert not list(tmp_path.iterdir())
-    assert not script.operations
+    library = set(magic.LIBRARY)
+    with pytest.raises(LayoutError, match=re.escape(case["error"])):
+        common_centroid_pair(cache=tmp_path, **sizes)
+    refused_cleanly(case, tmp_path, library)
+
+
+@pytest.mark.parametrize("name", PAIR_REQUIRED)
+def test_pair_without_a_size_is_refused(name, tmp_path):
+    sizes = {key: value for key, value in CELLS["small_pair"].items() if key != name}
+    with pytest.raises(LayoutError, match=f"missing pair parameters: {name}"):
+        common_centroid_pair(cache=tmp_path, **sizes)
+
+
+@pytest.mark.parametrize("case", BAD["row"], ids=[case["case"] for case in BAD["row"]])
+def test_bad_row_is_refused_by_name(case, tmp_path):
+    sizes = {**ROWS["small_row"], **case["sizes"]}
+    library = set(magic.LIBRARY)
+    with pytest.raises(LayoutError, match=re.escape(case["error"])):
+        device_row(cache=tmp_path, **sizes)
+    refused_cleanly(case, tmp_path, library)
+
+
+@pytest.mark.parametrize("name", ROW_REQUIRED)
+def test_row_without_a_size_is_refused(name, tmp_path):
+    sizes = {key: value for key, value in ROWS["small_row"].items() if key != name}
+    with pytest.raises(LayoutError, match=f"missing row parameters: {name}"):
+        device_row(cache=tmp_path, **sizes)
 
 
 @pytest.mark.parametrize("case", BAD["ring"], ids=[case["case"] for case in BAD["ring"]])
-def test_bad_ring_is_refused_before_writing(case, tmp_path):
-    script = magic.Script("refused")
-    with pytest.raises(LayoutError, match=case["error"]):
-        guard_ring(script, Rect(0, 0, 4, 3), case["kind"], "VSS", case.get("clearance", 0.38))
-        magic.run(script, tmp_path)
-    assert not list(tmp_path.iterdir())
-    assert not script.operations
+def test_bad_ring_is_refused_by_name(case):
+    library = set(magic.LIBRARY)
+    with pytest.raises(LayoutError, match=re.escape(case["error"])):
+        guard_ring(**{**RING, **case["sizes"]})
+    assert magic.LIBRARY.keys() == library
+
+
+@pytest.mark.parametrize("name", ["kind", "net", "width", "height"])
+def test_ring_without_a_size_is_refused(name):
+    sizes = {key: value for key, value in RING.items() if key != name}
+    with pytest.raises(TypeError, match=name):
+        guard_ring(**sizes)
 
 
 @pytest.mark.parametrize("case", BAD["device"], ids=[case["case"] for case in BAD["device"]])
 def test_bad_device_is_refused(case):
-    with pytest.raises(devices.DeviceError, match=case["error"]):
+    with pytest.raises(devices.DeviceError, match=re.escape(case["error"])):
         devices.device(case["kind"], case["w"], case["l"], case["fingers"])
+
+
+@pytest.mark.parametrize("case", BAD["interleave"], ids=[case["case"] for case in BAD["interleave"]])
+def test_bad_interleave_is_refused(case):
+    with pytest.raises(LayoutError, match=re.escape(case["error"])):
+        interleave(case["counts"], case["rows"])
 
 
 def test_fingers_are_ordered_in_common_centroid():
     assert sequence("ABBA", 2) == ("ABBA",)
     assert sequence("ABBA", 4) == ("ABBAABBA",)
     assert sequence("ABAB/BABA", 4) == ("BABA", "ABAB")
-
-
-# Magic
-
-def test_magic_is_installed(tools):
-    assert shutil.which(os.environ.get("MAGIC", "magic"))
-
-
-def test_small_nfet_pair_is_drc_clean(built, say):
-    pair, build, violations = built["small_pair"]
-    say(f"small_pair: {len(violations)} DRC errors, order {pair.order}, box {pair.bbox.as_tuple()}")
-    assert build.gds.is_file()
-    assert pair.order == ("DABBAD",)
-    assert pair.ring.kind == "ptap"
-    assert violations == []
-
-
-def test_pfet_pair_in_two_rows_is_drc_clean(built, say):
-    pair, build, violations = built["pfet_pair"]
-    say(f"pfet_pair: {len(violations)} DRC errors, order {pair.order}, box {pair.bbox.as_tuple()}")
-    assert build.gds.is_file()
-    assert pair.order == ("DBABAD", "DABABD")
-    assert pair.ring.kind == "ntap"
-    assert pair.ring.well is not None and pair.ring.well.contains(pair.ring.outer)
-    assert violations == []
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_pair_has_a_common_centroid(built, name):
-    pair = built[name][0]
-    centres = {}
-    for unit in pair.units:
-        centres.setdefault(unit.side, []).append((unit.x, unit.y))
-    a, b = ([sum(point[axis] for point in centres[side]) / len(centres[side]) for axis in (0, 1)] for side in "AB")
-    assert a == pytest.approx(b, abs=1e-6)
-    assert len(centres["A"]) == len(centres["B"]) == CELLS[name]["fingers"]
-    assert len(centres["D"]) == 2 * len(pair.order)
-    for row in pair.order:
-        assert row[0] == row[-1] == "D"
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_each_net_has_a_labelled_rail(built, name):
-    pair, build, _ = built[name]
-    sizes = CELLS[name]
-    nets = {sizes[key] for key in ("drain_a", "gate_a", "source_a", "drain_b", "gate_b", "source_b")}
-    assert set(pair.rails) == nets
-    text = build.mag.read_text()
-    for net in nets:
-        assert all(rail.layer == "met2" for rail in pair.rails[net])
-        assert f" {net}\n" in text
-    assert "port" not in text.split("<< labels >>")[1]
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_extracted_netlist_keeps_each_side_on_its_own_nets(built, name, say):
-    pair, build, _ = built[name]
-    sizes = CELLS[name]
-    say(f"extracting {name}")
-    netlist = magic.extract(name, build.folder)
-    found = read_devices(netlist)
-    say(f"{name}: {len(found)} devices in {netlist}")
-    assert found and all(model == devices.TRANSISTORS[sizes["device"]] for model, *_ in found)
-
-    ring_net = sizes["ring_net"]
-    dummies = [device for device in found if set(device[1:]) == {ring_net}]
-    active = [device for device in found if device not in dummies]
-    assert len(active) == 2 * sizes["fingers"]
-    assert len(dummies) == 2 * len(pair.order)
-    for side in "ab":
-        drain, gate, source = (sizes[f"{terminal}_{side}"] for terminal in ("drain", "gate", "source"))
-        mine = [device for device in active if drain in (device[1], device[3])]
-        assert len(mine) == sizes["fingers"]
-        for _, first, device_gate, second, body in mine:
-            assert {first, second} == {drain, source}
-            assert device_gate == gate
-            assert body == ring_net
-
-
-@pytest.mark.parametrize("kind", ["ptap", "ntap"])
-def test_guard_ring_alone_is_drc_clean(kind, tools, tmp_path, say):
-    script = magic.Script(f"ring_{kind}")
-    ring = guard_ring(script, Rect(0, 0, 6, 4), kind, "VX")
-    magic.run(script, tmp_path)
-    violations = magic.drc(f"ring_{kind}", tmp_path)
-    say(f"ring_{kind}: {len(violations)} DRC errors")
-    assert violations == []
-    assert ring.inner.contains(Rect(0, 0, 6, 4).grow(devices.DIFF_TO_TAP))
-    assert (ring.well is None) == (kind == "ptap")
-
-
-def test_drc_reports_a_planted_error(tools, tmp_path):
-    script = magic.Script("narrow")
-    script.paint("met1", Rect(0, 0, 0.1, 2))
-    magic.run(script, tmp_path)
-    violations = magic.drc("narrow", tmp_path)
-    assert violations
-    assert any("met1.1" in violation.rule for violation in violations)
-
-
-def test_magic_trouble_raises(tools, tmp_path):
-    script = magic.Script("broken")
-    script.place("nosuchcell", "missing", 0, 0)
-    with pytest.raises(magic.MagicError, match="couldn't be read"):
-        magic.run(script, tmp_path)
-
-
-def test_script_features_build_clean(tools, tmp_path):
-    script = magic.Script("features")
-    transistor = devices.Transistor("nfet", 1.0, 0.5)
-    unit = transistor.unit(tmp_path / "devices")
-    cell = transistor.gencell(script)
-    script.place(cell, "flipped", 0, 0, "FN", unit.bbox)
-    script.place(cell, "turned", 4, 0, "S", unit.bbox)
-    guard_ring(script, script.extent(), "ptap", "VSS")
-    script.wire("met1", [(8, 0), (8, 2), (10, 2)], width=0.3)
-    pads = script.via("li", "met3", x=10, y=2)
-    script.wire("met3", [(10, 2), (10, 5)])
-    script.wire("li", [(10, 2), (10, 0)])
-    script.port("OUT", "met3", pads["met3"], 1, direction="output", use="signal")
-    magic.run(script, tmp_path)
-    assert magic.drc("features", tmp_path) == []
-    text = (tmp_path / "features.mag").read_text()
-    assert "port 1" in text
-    assert "transform -1 0 0 0 1 0" in text
-    assert "transform -1 0 800 0 -1 0" in text
-
-
-# Rows of unit fingers
-
-@pytest.mark.parametrize("case", BAD["row"], ids=[case["case"] for case in BAD["row"]])
-def test_bad_row_is_refused_before_writing(case, tmp_path):
-    script = magic.Script("refused")
-    with pytest.raises(LayoutError, match=case["error"]):
-        device_row(script, case["sizes"], cache=tmp_path / "devices")
-        magic.run(script, tmp_path)
-    assert not list(tmp_path.iterdir())
-    assert not script.operations
-
-
-@pytest.mark.parametrize("case", BAD["interleave"], ids=[case["case"] for case in BAD["interleave"]])
-def test_bad_interleave_is_refused(case):
-    with pytest.raises(LayoutError, match=case["error"]):
-        interleave(case["counts"], case["rows"])
 
 
 @pytest.mark.parametrize("counts, rows", [
@@ -292,18 +159,181 @@ def test_interleave_keeps_counts_and_centres_even_devices(counts, rows):
             assert mean == pytest.approx(centre), (letter, pattern)
 
 
-@pytest.fixture(scope="module")
-def built_rows(tools, tmp_path_factory, say):
-    """Each row of rows.toml built into its own cell, with its Magic DRC."""
-    return build_each(ROWS, device_row, tmp_path_factory.mktemp("rows"), say)
+# Cells named from their parameters
 
+def test_same_sizes_give_the_same_cell(tmp_path, tools):
+    first = common_centroid_pair(cache=tmp_path, **CELLS["small_pair"])
+    second = common_centroid_pair(cache=tmp_path, **dict(reversed(CELLS["small_pair"].items())))
+    assert first is second
+
+
+def test_other_sizes_give_another_cell(tmp_path, tools):
+    first = common_centroid_pair(cache=tmp_path, **CELLS["small_pair"])
+    wider = common_centroid_pair(cache=tmp_path, **{**CELLS["small_pair"], "gate_b": "GC"})
+    assert first.cell != wider.cell
+    assert first.cell.startswith("pair_nfet_w2_l1_u4_")
+
+
+def test_ring_name_tells_its_kind_and_size():
+    ring = guard_ring(**RING)
+    assert ring.cell.startswith("ring_ptap_6x4_")
+    assert guard_ring(**{**RING, "net": "GND"}).cell != ring.cell
+
+
+def test_cells_of_one_name_must_be_the_same():
+    script = magic.Cell("twice")
+    one, other = magic.Cell("unit"), magic.Cell("unit")
+    one.paint("met1", Rect(0, 0, 1, 1))
+    other.paint("met1", Rect(0, 0, 2, 1))
+    script.instance(one.finish(), "first", 0, 0)
+    with pytest.raises(LayoutError, match="two different cells are named unit"):
+        script.instance(other.finish(), "second", 5, 0)
+
+
+# Ports
+
+def test_instance_ports_follow_its_placement():
+    cell = magic.Cell("ported")
+    cell.add_port("A", "met2", Rect(1, 0, 2, 0.5))
+    cell.finish(Rect(0, 0, 2, 1))
+    top = magic.Cell("top")
+    assert top.instance(cell, "plain", 10, 20).ports("A")[0].rect.as_tuple() == (11, 20, 12, 20.5)
+    assert top.instance(cell, "mirrored", 10, 20, "FN").ports("A")[0].rect.as_tuple() == (8, 20, 9, 20.5)
+    with pytest.raises(LayoutError, match="no port B"):
+        top.instance(cell, "third", 0, 0).ports("B")
+
+
+def test_only_the_first_port_of_a_net_is_labelled():
+    cell = magic.Cell("ported")
+    cell.add_port("A", "met2", Rect(1, 0, 2, 0.5), "input", "signal")
+    cell.add_port("A", "met2", Rect(1, 1, 2, 1.5))
+    cell.add_port("B", "met1", Rect(0, 0, 0.5, 0.5))
+    text = cell.text()
+    assert text.count("label A c metal2") == 1
+    assert "label A c metal2\nport make 1\nport class input\nport use signal" in text
+    assert "label B c metal1\nport make 2" in text
+    assert len(cell.ports["A"]) == 2
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pair_ports_end_on_its_right_edge(built, name):
+    pair, build, _ = built[name]
+    sizes = CELLS[name]
+    nets = {sizes[key] for key in ("drain_a", "gate_a", "source_a", "drain_b", "gate_b", "source_b", "ring_net")}
+    assert set(pair.ports) == nets
+    for net, ports in pair.ports.items():
+        for port in ports:
+            assert port.layer == "met2"
+            assert port.rect.x1 == pair.bbox.x1 and pair.bbox.contains(port.rect), (net, port)
+    assert set(top_labels(build.mag)) == nets
+    assert all(number is not None for number in top_labels(build.mag).values())
+
+
+# Pairs
+
+def test_small_nfet_pair_is_drc_clean(built, say):
+    pair, build, violations = built["small_pair"]
+    say(f"small_pair: {len(violations)} DRC errors, order {pair.info['order']}, box {pair.bbox.as_tuple()}")
+    assert build.gds.is_file()
+    assert pair.info["order"] == ("DABBAD",)
+    assert pair.info["ring_kind"] == "ptap"
+    assert violations == []
+
+
+def test_pfet_pair_in_two_rows_is_drc_clean(built, say):
+    pair, build, violations = built["pfet_pair"]
+    say(f"pfet_pair: {len(violations)} DRC errors, order {pair.info['order']}, box {pair.bbox.as_tuple()}")
+    assert build.gds.is_file()
+    assert pair.info["order"] == ("DBABAD", "DABABD")
+    ring = pair.info["ring"]
+    assert ring.info["kind"] == "ntap"
+    assert ring.info["well"] is not None and ring.info["well"].contains(ring.info["outer"])
+    assert violations == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pair_has_a_common_centroid(built, name):
+    pair = built[name][0]
+    centres = {}
+    for unit in pair.info["units"]:
+        centres.setdefault(unit.side, []).append((unit.x, unit.y))
+    a, b = ([sum(point[axis] for point in centres[side]) / len(centres[side]) for axis in (0, 1)] for side in "AB")
+    assert a == pytest.approx(b, abs=1e-6)
+    assert len(centres["A"]) == len(centres["B"]) == CELLS[name]["fingers"]
+    assert len(centres["D"]) == 2 * len(pair.info["order"])
+    for row in pair.info["order"]:
+        assert row[0] == row[-1] == "D"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_row_of_a_pair_has_as_many_rails(built, name):
+    pair = built[name][0]
+    rows = {}
+    for net, rails in pair.info["rails"].items():
+        for rail in rails:
+            row = min(range(len(pair.info["order"])), key=lambda index: abs(
+                rail.y0 - min(unit.y for unit in pair.info["units"] if unit.row == index)))
+            rows.setdefault(row, []).append(net)
+    assert len({len(nets) for nets in rows.values()}) == 1, rows
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_extracted_pair_keeps_each_side_on_its_own_nets(built, name, say):
+    pair, build, _ = built[name]
+    sizes = CELLS[name]
+    say(f"extracting {name}")
+    found = transistors(magic.extract(pair.cell, build.folder))
+    say(f"{name}: {len(found)} devices")
+    assert found and all(model == devices.TRANSISTORS[sizes["device"]] for model, *_ in found)
+
+    ring_net = sizes["ring_net"]
+    dummies = [device for device in found if set(device[1:]) == {ring_net}]
+    active = [device for device in found if device not in dummies]
+    assert len(active) == 2 * sizes["fingers"]
+    assert len(dummies) == 2 * len(pair.info["order"])
+    for side in "ab":
+        drain, gate, source = (sizes[f"{terminal}_{side}"] for terminal in ("drain", "gate", "source"))
+        mine = [device for device in active if drain in (device[1], device[3])]
+        assert len(mine) == sizes["fingers"]
+        for _, first, device_gate, second, body in mine:
+            assert {first, second} == {drain, source}
+            assert device_gate == gate
+            assert body == ring_net
+
+
+# Rings
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_guard_ring_alone_is_drc_clean(kind, tools, tmp_path, say):
+    ring = guard_ring(kind=kind, net="VX", width=6.0, height=4.0)
+    build = magic.run(ring, tmp_path)
+    violations = magic.drc(ring.cell, tmp_path)
+    say(f"{ring.cell}: {len(violations)} DRC errors")
+    assert violations == []
+    x, y = ring.info["content"]
+    assert ring.info["inner"].contains(Rect(x, y, x + 6, y + 4).grow(devices.DIFF_TO_TAP))
+    assert (ring.info["well"] is None) == (kind == "ptap")
+    assert build.gds.is_file()
+
+
+def test_ring_with_a_strap_is_drc_clean_and_one_net(tools, tmp_path, say):
+    ring = guard_ring(kind="ntap", net="VX", width=6.0, height=8.0, straps=[4.0])
+    magic.run(ring, tmp_path)
+    violations = magic.drc(ring.cell, tmp_path)
+    say(f"{ring.cell}: {len(violations)} DRC errors, strap at {ring.info['straps']}")
+    assert violations == []
+    assert transistors(magic.extract(ring.cell, tmp_path)) == []
+
+
+# Rows
 
 @pytest.mark.parametrize("name", ROWS)
 def test_row_is_drc_clean(built_rows, name, say):
     row, build, violations = built_rows[name]
-    say(f"{name}: {len(violations)} DRC errors, order {row.order}, box {row.bbox.as_tuple()}")
+    say(f"{name}: {len(violations)} DRC errors, order {row.info['order']}, box {row.bbox.as_tuple()}")
     assert build.gds.is_file()
-    assert row.order == tuple("D" + line + "D" for line in reversed(ROWS[name]["pattern"].split("/")))
+    lines = tuple(reversed(ROWS[name]["pattern"].split("/")))
+    assert row.info["order"] == (tuple("D" + line + "D" for line in lines) if ROWS[name]["dummies"] else lines)
     assert violations == []
 
 
@@ -312,10 +342,10 @@ def test_extracted_row_has_each_unit_on_its_own_nets(built_rows, name, say):
     row, build, _ = built_rows[name]
     sizes = ROWS[name]
     say(f"extracting {name}")
-    found = read_devices(magic.extract(name, build.folder))
+    found = transistors(magic.extract(row.cell, build.folder))
     ring_net = sizes["ring_net"]
     dummies = [device for device in found if set(device[1:]) == {ring_net}]
-    assert len(dummies) == sum(line.count("D") for line in row.order)
+    assert len(dummies) == sum(line.count("D") for line in row.info["order"])
 
     # Compare each active unit's terminals, with drain and source either way round
     expected = sorted((nets["g"], *sorted((nets["d"], nets["s"])))
@@ -324,3 +354,71 @@ def test_extracted_row_has_each_unit_on_its_own_nets(built_rows, name, say):
                     if (model, first, gate, second, body) not in dummies)
     say(f"{name}: {len(active)} active units and {len(dummies)} dummies")
     assert active == expected
+
+
+def test_crossing_row_swaps_its_pair_at_the_centre(built_rows):
+    row = built_rows["crossing_row"][0]
+    rails = row.info["rails"]
+    assert len(rails["DA"]) == len(rails["DB"]) == 1
+
+    # The pair's rails lie side by side, so the two sides swap distance from the devices at the centre
+    assert abs(rails["DA"][0].y0 - rails["DB"][0].y0) == pytest.approx(row.info["rails"]["DA"][0].height
+                                                                       + magic.METALS["met2"].spacing)
+
+
+# Magic runs
+
+def test_magic_is_installed(tools):
+    assert shutil.which(os.environ.get("MAGIC", "magic"))
+
+
+def test_drc_reports_a_planted_error(tools, tmp_path):
+    script = magic.Script("narrow")
+    script.paint("met1", Rect(0, 0, 0.1, 2))
+    magic.run(script, tmp_path)
+    violations = magic.drc("narrow", tmp_path)
+    assert violations
+    assert any("met1.1" in violation.rule for violation in violations)
+
+
+def test_magic_trouble_raises(tools, tmp_path):
+    script = magic.Script("broken")
+    script.place("nosuchcell", "missing", 0, 0)
+    with pytest.raises(magic.MagicError, match="couldn't be read"):
+        magic.run(script, tmp_path)
+
+
+def test_extraction_reports_magics_reasons(tools, tmp_path):
+    # One net's label on two pieces of metal that nothing joins
+    script = magic.Script("split")
+    for x in (0, 3):
+        script.paint("met1", Rect(x, 0, x + 1, 1))
+        script.label("A", "met1", Rect(x, 0, x + 1, 1))
+    magic.run(script, tmp_path)
+    with pytest.raises(magic.MagicError, match='Label "A" attached to more than one unconnected node'):
+        magic.extract("split", tmp_path)
+
+
+def test_script_features_build_clean(tools, tmp_path, devices_folder):
+    script = magic.Cell("features")
+    transistor = devices.Transistor("nfet", 1.0, 0.5)
+    unit = transistor.unit(devices_folder)
+    word = transistor.gencell(script)
+    script.place(word, "flipped", 0, 0, "FN", unit.bbox)
+    script.place(word, "turned", 4, 0, "S", unit.bbox)
+    content = script.extent()
+    ring = guard_ring(kind="ptap", net="VSS", width=magic.snap_up(content.width), height=magic.snap_up(content.height))
+    x, y = ring.info["content"]
+    script.instance(ring, "ring", content.x0 - x, content.y0 - y)
+    script.wire("met1", [(8, 0), (8, 2), (10, 2)], width=0.3)
+    pads = script.via("li", "met3", x=10, y=2)
+    script.wire("met3", [(10, 2), (10, 5)])
+    script.wire("li", [(10, 2), (10, 0)])
+    script.port("OUT", "met3", pads["met3"], 1, direction="output", use="signal")
+    magic.run(script, tmp_path)
+    assert magic.drc("features", tmp_path) == []
+    text = (tmp_path / "features.mag").read_text()
+    assert "port 1" in text
+    assert "transform -1 0 0 0 1 0" in text
+    assert "transform -1 0 800 0 -1 0" in text
+    assert (tmp_path / f"{ring.cell}.mag").is_file()

@@ -100,7 +100,8 @@ def test_gencell_is_made_once_and_placed_by_its_origin():
     script.place(first, "left", 1.0, 2.0, "FN", Rect(-1, -1, 2, 1))
     text = script.text()
     assert text.count("magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 2 l 1 nf 1") == 1
-    assert "box values 1.000um 2.000um 1.000um 2.000um\ngetcell $gencell0 h child 0 0\nidentify left" in text
+    assert f"box values 1.000um 2.000um 1.000um 2.000um\ngetcell {first} h child 0 0\nidentify left" in text
+    assert first.startswith("$lufoc_device(")
     assert script.extent().as_tuple() == (-1.0, 1.0, 2.0, 3.0)
 
 
@@ -129,3 +130,45 @@ def test_via3_reaches_metal4():
     assert contact.magic == "via3"
     assert area.width == 0.32
     assert pads["met4"].width == pytest.approx(0.33)
+
+
+def test_gencell_of_other_parameters_is_another_device():
+    script = magic.Script("cells")
+    first = script.gencell("sky130_fd_pr__nfet_g5v0d10v5", {"w": 2.0, "l": 1.0})
+    second = script.gencell("sky130_fd_pr__nfet_g5v0d10v5", {"w": 2.0, "l": 2.0})
+    assert first != second
+
+
+def test_cell_name_carries_its_words_and_a_digest():
+    first = magic.cell_name("pair", {"w": 2.0, "l": 1.0}, ["nfet", "w2", "l0.5"])
+    assert first.startswith("pair_nfet_w2_l0p5_")
+    assert magic.cell_name("pair", {"l": 1.0, "w": 2.0}, ["nfet", "w2", "l0.5"]) == first
+    assert magic.cell_name("pair", {"w": 2.0, "l": 1.5}, ["nfet", "w2", "l0.5"]) != first
+
+
+def test_cached_cell_is_drawn_once(monkeypatch):
+    monkeypatch.setattr(magic, "LIBRARY", {})
+    drawn = []
+
+    def draw():
+        drawn.append(1)
+        return magic.Cell("once")
+    assert magic.cached("once", draw) is magic.cached("once", draw)
+    assert len(drawn) == 1
+
+
+def test_cached_cell_of_another_name_is_refused(monkeypatch):
+    monkeypatch.setattr(magic, "LIBRARY", {})
+    with pytest.raises(LayoutError, match="asked for once, drew other"):
+        magic.cached("once", lambda: magic.Cell("other"))
+
+
+def test_cell_that_places_itself_is_refused(tmp_path):
+    cell = magic.Cell("loop")
+    cell.paint("met1", Rect(0, 0, 1, 1))
+    cell.finish()
+    top = magic.Cell("top")
+    top.instance(cell, "child", 0, 0)
+    cell.children["top"] = top
+    with pytest.raises(LayoutError, match="top places itself"):
+        magic.run(top, tmp_path)

@@ -1,0 +1,5 @@
+* a plain SPICE resistor beside a transistor
+.subckt resistor d g s vdd vss
+xin d g s vss sky130_fd_pr__nfet_g5v0d10v5 w={{ input_pair.w }} l={{ input_pair.l }} m={{ input_pair.units }}
+rload vdd d 10k
+.ends resistor

@@ -1,0 +1,40 @@
+"""Reading the flat netlists that Magic extracts"""
+
+import pathlib
+
+
+def read_netlist(path):
+    """The port list and (model, nets, w, l) of every device card of a flat netlist."""
+    path = pathlib.Path(path)
+    cards = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    ports, found = None, []
+    for card in cards:
+        words = card.split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".ends", ".end"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+            continue
+        models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if words[0][0] not in "xX" or len(models) != 1 or not {"w", "l"} <= set(values):
+            raise AssertionError(f"unparsed netlist card in {path}: {card}")
+        found.append((words[models[0]], tuple(words[1:models[0]]), float(values["w"]), float(values["l"])))
+    if ports is None:
+        raise AssertionError(f"no .subckt card in {path}")
+    return ports, found
+
+
+def transistors(path):
+    """(model, drain, gate, source, body) of every device card of a flat netlist."""
+    found = []
+    for model, nets, _, _ in read_netlist(path)[1]:
+        if len(nets) != 4:
+            raise AssertionError(f"{path}: {model} has {len(nets)} nets, not 4")
+        found.append((model, *nets))
+    return found
