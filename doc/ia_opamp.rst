@@ -37,7 +37,55 @@ Note that each op-amp of stage 1 is a unity-gain follower for common-mode signal
 Layout
 ------
 
-Every matched pair (input pair, folding sources, both cascode pairs and the mirror) is a ``common_centroid_pair`` in its own guard ring. The other transistors are grouped by unit size into rows of unit fingers (``device_row``) with dummies and a ring. The groups are stacked in one column beside a channel of metal-3 trunks, one for each net. The cell is 145 um by 188 um.
+The cell is drawn from the tables of ``cells/ia_opamp/layout.py`` by ``lufoc.assembly``. Each group of devices is a cell of its own with its guard ring, and the groups stand in two columns either side of a channel of metal-3 trunks, one for each of the 19 nets that join two groups or leave the cell. The right column is mirrored, so that every group's rails end at the channel. Where a stub from the right column would cross one from the left, its net gets a second trunk at the far side of the channel, joined to the first by a metal-2 jumper (six nets, ``bias_p``, ``bias_p_mid``, ``mirror_in``, ``mirror_p``, ``mirror_n`` and ``out1``). The cell is 164.67 um by 87.28 um, and signoff measures 14,380 um2 from its GDS (commit 184f75e), against 27,138 um2 for the first layout of commit 48a41b8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Pattern (top row first)
+     - Size (um)
+   * - ``fold_source``
+     - ``fold_p`` (A), ``fold_n`` (B), ``bias_ref_source`` (R)
+     - ADA / BRB / BDB / ADA, with dummies
+     - 109.0 x 22.1
+   * - ``out_load``
+     - ``out_load`` (O), ``casc_bias_n_source`` (C)
+     - OOOOO / OOCOO / DOOOD
+     - 107.7 x 17.1
+   * - ``casc_p``
+     - ``casc_p_p`` (A), ``casc_p_n`` (B), ``casc_bias_p`` (C), ``bias_ref_casc`` (R)
+     - CABBAR, with dummies
+     - 20.0 x 17.6
+   * - ``casc_n``
+     - ``casc_n_p`` (A), ``casc_n_n`` (B), ``out_drive`` (O)
+     - OOOOABBAOOOO, with dummies
+     - 30.4 x 16.2
+   * - ``input_pair``
+     - ``in_p``, ``in_n``
+     - ABBA ABBA, with dummies
+     - 31.7 x 14.7
+   * - ``mirror``
+     - ``mirror_p``, ``mirror_n``
+     - ABBA, with dummies
+     - 68.1 x 6.2
+   * - ``bias_sink``
+     - ``tail`` (T), ``bias_diode`` (I), ``bias_sink_p`` (P), ``bias_sink_c`` (C)
+     - DTTITTCPT / TITTPTTIT / TPCTTITTD
+     - 100.9 x 15.8
+   * - ``miller``
+     - ``miller``
+     - one cap_mim_m3_1
+     - 33.9 x 29.9
+   * - ``casc_bias_p_top``, ``casc_bias_n``, ``null``
+     - one device each
+     - a single unit in its ring
+     - 5.6 x 8.6, 12.7 x 4.7, 9.2 x 4.7
+
+The left column holds, from the top, ``fold_source``, ``out_load``, ``casc_bias_p_top``, ``mirror``, ``bias_sink``, ``null`` and ``casc_bias_n``. The right column holds ``casc_p``, ``miller``, ``input_pair`` and ``casc_n``. The 20 um long folding sources are folded into four rows, and ``bias_ref_source``, the replica that sets ``bias_p``, sits at the centre of their array. Dummies are drawn only on the matched groups.
+
+The rails of the two sides of every pair lie at equal distance from the devices. In a one-row group (``input_pair``, ``casc_p``, ``casc_n``, ``mirror``) the two rails cross over at the centre of the row, one on metal 1 and the other on metal 3. In a group of several rows the order of the pair's rails swaps from row to row, and the vertical straps that join a net's rails are drawn at equal length between two shields on the ring's net. After extraction, the coupling from ``inp`` to ``fold_p`` equals that from ``inn`` to ``fold_n`` (3.02 fF each), against 3.3 fF and 5.2 fF in the first layout.
 
 Testbench
 ---------
@@ -67,7 +115,7 @@ Each resistor is one res_xhigh_po device with the resistance of its 10 kOhm segm
 Results
 -------
 
-The figures below are from ``make`` (``signoff run signoff/lufoc.toml``) on commit 48a41b8, after extraction, at the common modes 1.35 V, 1.65 V and 1.95 V. Each cell gives the worst value over the three.
+The figures below are from ``.ci/run`` (``signoff run signoff/lufoc.toml``) on commit 184f75e, after extraction, at the common modes 1.35 V, 1.65 V and 1.95 V. Each cell gives the worst value over the three, and ``opamp_idd`` is taken at the corner's own operating point.
 
 .. list-table::
    :header-rows: 1
@@ -86,22 +134,22 @@ The figures below are from ``make`` (``signoff run signoff/lufoc.toml``) on comm
      - 92.1
    * - ``opamp_bw`` (kHz)
      - 75 or more
-     - 115.4
-     - 84.7
-     - 171.3
-     - 98.8
+     - 114.7
+     - 84.3
+     - 170.1
+     - 98.0
    * - ``opamp_pm`` (degrees)
      - 60 or more
-     - 92.1
-     - 93.6
-     - 90.9
-     - 92.1
+     - 92.0
+     - 93.5
+     - 90.8
+     - 92.0
    * - ``opamp_pm_unity`` (degrees)
      - 60 or more
-     - 74.5
-     - 66.5
-     - 66.2
-     - 76.8
+     - 74.1
+     - 65.9
+     - 66.1
+     - 76.7
    * - ``opamp_idd`` (uA)
      - 25 or less
      - 18.2
@@ -109,6 +157,6 @@ The figures below are from ``make`` (``signoff run signoff/lufoc.toml``) on comm
      - 18.2
      - 18.1
 
-The input offset over 40 mismatch samples at tt has a standard deviation of 1.22 mV against the limit of 1.8 mV (row ``opamp_vos``, same run). A second set of 40 seeds on the same commit, ``signoff sim signoff/lufoc.toml opamp --corner tt --seed 2``, gave 1.28 mV.
+The input offset over 40 mismatch samples at tt has a standard deviation of 1.64 mV against the limit of 1.8 mV (row ``opamp_vos``, same run). A run of 300 samples on the same commit, ``signoff sim signoff/lufoc.toml opamp --corner tt --samples 300``, gave 1.38 mV. A standard deviation taken from 40 samples is uncertain by about 11 %, and the order of the extracted devices decides which draw each one gets, so the 40-sample figure moves when the layout changes (1.22 mV on commit 48a41b8).
 
-Extraction costs about 10 degrees of follower phase margin at ff_cold, measured on the earlier layout with a 28 um capacitor by removing groups of extracted capacitors from the netlist. The wiring capacitance of ``fold_n``, ``fold_p``, ``inn`` and ``mirror_in`` accounts for most of it, about 3 degrees each, from the long rails of the folding sources (L = 20 um) and the trunks of the channel.
+The extracted wiring adds 1,600 fF to the cell. It costs about 9 degrees of follower phase margin at ss_hot and ff_cold with a common mode of 1.95 V, where the margin is 65.9 and 66.1 degrees with the extracted netlist and 74.9 and 75.0 degrees with its wiring capacitors removed. The capacitance of ``fold_p`` and ``fold_n`` (78 fF each, most of it on the 109 um rails of the folding sources) accounts for about 5 degrees of that, and ``out1`` for 2 degrees. These figures come from rerunning the sign-off decks of the same run in ngspice with groups of extracted capacitors removed, in the hsa compatibility mode that signoff also uses.
