@@ -143,6 +143,9 @@ CONTACTS = {
     ("met3", "met4"): Contact("via3", 0.32, 0.03, 0.005),
 }
 
+# A via2 with its metal 2 enclosure on every side, the narrowest metal that a via2 lands on
+VIA2_PAD = CONTACTS[("met2", "met3")].size + 2 * CONTACTS[("met2", "met3")].below
+
 # Magic types that a script may paint directly
 PAINTABLE = {
     "nwell", "pwell", "dnwell",

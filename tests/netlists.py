@@ -1,6 +1,9 @@
-"""Reading the flat netlists that Magic extracts"""
+"""Reading what Magic writes: flat netlists and the labels of a cell"""
 
 import pathlib
+
+from lufoc import magic
+from lufoc.magic import Rect
 
 
 def read_netlist(path):
@@ -38,3 +41,27 @@ def transistors(path):
             raise AssertionError(f"{path}: {model} has {len(nets)} nets, not 4")
         found.append((model, *nets))
     return found
+
+
+def port_labels(mag):
+    """(net, layer, box, index, use, class) of every label of a .mag file, box in microns."""
+    scale = 1.0
+    section = None
+    found = []
+    for line in mag.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "magscale":
+            scale = int(words[2]) / int(words[1])
+        elif words[0] == "<<":
+            section = words[1]
+        elif section == "labels" and words[0] in ("rlabel", "flabel"):
+            box = Rect(*(int(word) * magic.GRID * 2 / scale for word in words[2:6]))
+            found.append([words[-1], words[1], box, None, None, None])
+        elif section == "labels" and words[0] == "port":
+            # A port without a use or class is written as "port N nsew"
+            if not found or len(words) not in (3, 5):
+                raise AssertionError(f"unparsed port line in {mag}: {line}")
+            found[-1][3:] = [int(words[1]), *(words[3:5] if len(words) == 5 else [None, None])]
+    return [tuple(label) for label in found]

@@ -11,7 +11,7 @@ from lufoc.assembly import Device, Stub, clash, gap, stack
 from lufoc.magic import LayoutError, Rect
 from lufoc.primitives.device_row import DUMMY
 
-from netlists import read_netlist
+from netlists import port_labels, read_netlist
 
 CASES = pathlib.Path(__file__).parent / "cases" / "assembly"
 SCHEMATIC = CASES / "small_ota.spice.j2"
@@ -53,29 +53,6 @@ def schematic_names(found):
     pieces = {net: sorted(names) for net, names in nodes.items() if len(names) > 1}
     assert not pieces, f"nets extracted in several pieces: {pieces}"
     return {node: net for net, names in nodes.items() for node in names}
-
-
-def port_labels(mag):
-    """(net, layer, box, index, use, class) of every label of a .mag file, box in microns."""
-    scale = 1.0
-    section = None
-    found = []
-    for line in mag.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "magscale":
-            scale = int(words[2]) / int(words[1])
-        elif words[0] == "<<":
-            section = words[1]
-        elif section == "labels" and words[0] in ("rlabel", "flabel"):
-            box = Rect(*(int(word) * magic.GRID * 2 / scale for word in words[2:6]))
-            found.append([words[-1], words[1], box, None, None, None])
-        elif section == "labels" and words[0] == "port":
-            if not found or len(words) != 5:
-                raise AssertionError(f"unparsed port line in {mag}: {line}")
-            found[-1][3:] = [int(words[1]), words[3], words[4]]
-    return [tuple(label) for label in found]
 
 
 # Reading the schematic

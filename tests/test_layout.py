@@ -15,7 +15,7 @@ from lufoc.primitives.common_centroid_pair import REQUIRED as PAIR_REQUIRED
 from lufoc.primitives.common_centroid_pair import sequence
 from lufoc.primitives.device_row import REQUIRED as ROW_REQUIRED
 
-from netlists import transistors
+from netlists import port_labels, transistors
 
 CASES = pathlib.Path(__file__).parent / "cases" / "layout"
 CELLS = tomllib.loads((CASES / "cells.toml").read_text())
@@ -44,20 +44,6 @@ def built(tools, tmp_path_factory, devices_folder, say):
 @pytest.fixture(scope="module")
 def built_rows(tools, tmp_path_factory, devices_folder, say):
     return build_each(ROWS, device_row, tmp_path_factory.mktemp("rows"), devices_folder, say)
-
-
-def top_labels(mag):
-    """The nets labelled in a .mag file, with the port number of each that is a port."""
-    labels = {}
-    net = None
-    for line in mag.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["flabel"] or words[:1] == ["rlabel"]:
-            net = words[-1]
-            labels.setdefault(net, None)
-        elif words[:1] == ["port"] and net is not None:
-            labels[net] = int(words[1])
-    return labels
 
 
 # Refused input
@@ -225,8 +211,9 @@ def test_pair_ports_end_on_its_right_edge(built, name):
         for port in ports:
             assert port.layer == "met2"
             assert port.rect.x1 == pair.bbox.x1 and pair.bbox.contains(port.rect), (net, port)
-    assert set(top_labels(build.mag)) == nets
-    assert all(number is not None for number in top_labels(build.mag).values())
+    labels = port_labels(build.mag)
+    assert {label[0] for label in labels} == nets
+    assert all(label[3] is not None for label in labels)
 
 
 # Pairs

@@ -26,7 +26,7 @@ STRAP_PITCH = VIA_PAD + METAL_SPACING
 CROSS_REACH = 0.4
 CROSS_WIDTH = 0.33      # as wide as a via2 pad on metal 3, which leaves no notch
 CROSS_STEP = 0.7          # between the crossings of two pairs, so that their metal 3 stays 0.3 um apart
-VIA2_PAD = magic.CONTACTS[("met2", "met3")].size + 2 * magic.CONTACTS[("met2", "met3")].below
+VIA2_PAD = magic.VIA2_PAD
 
 REQUIRED = ("device", "w", "l", "pattern", "nets", "ring_net", "dummies")
 

@@ -10,7 +10,7 @@ PLATE_STRAP = 0.5         # width of the metal 4 and metal 3 straps off the plat
 LINK_STEP = 0.8           # from the via3 of the top plate to the via2 of both plates
 EXIT_SPACING = 1.5        # between the two plates' exits, so that their metal 3 stays apart
 MIN_LENGTH = 3.0          # for the two plate exits, EXIT_SPACING apart, to land on the plates
-RAIL = magic.CONTACTS[("met2", "met3")].size + 2 * magic.CONTACTS[("met2", "met3")].below
+RAIL = magic.VIA2_PAD
 
 REQUIRED = ("w", "l", "top", "bottom")
 
