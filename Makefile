@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
 CELLS := ia_opamp
-BENCHES := opamp
+BENCHES := opamp offset
 LIBRARY := $(wildcard lufoc/*.py lufoc/primitives/*.py)
 RENDERING := lufoc/netlist.py lufoc/devices.py lufoc/kit.py
 
@@ -29,7 +29,7 @@ build/netlist/%.spice: cells/%/schematic.spice.j2 cells/%/sizes.toml $(RENDERING
 build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml cells/%/schematic.spice.j2 $(LIBRARY) $(VENV)/ready
 	$(PYTHON) cells/$*/layout.py $@
 
-build/benches/%.sp: benches/%.sp.j2 $(RENDERING) $(VENV)/ready
+build/benches/%.sp: benches/%.sp.j2 benches/stage1.j2 $(RENDERING) $(VENV)/ready
 	$(PYTHON) -m lufoc.netlist $< $@
 
 signoff: views

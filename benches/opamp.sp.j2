@@ -1,86 +1,82 @@
 * ia_opamp testbench
-{#- one 10 kOhm segment of the ladder at tt, and the body length that replaces the heads of a joint #}
-{%- set segment_length = 6.74 %}
-{%- set joint_length = 0.033 %}
-{%- macro resistor(name, first, last, segments) %}
-x{{ name }} {{ first }} {{ last }} vss sky130_fd_pr__res_xhigh_po_1p41 l={{ "%.3f" | format(segments * segment_length + (segments - 1) * joint_length) }}
-{%- endmacro %}
-{%- macro network(tag, far) %}
-{{- resistor("rf_" ~ tag, "out_" ~ tag, "fb_" ~ tag, 19) }}
-{{- resistor("rg_" ~ tag, "fb_" ~ tag, far, 1) }}
-{{- resistor("r3_" ~ tag, "out_" ~ tag, "cm", 2) }}
-{%- endmacro %}
-
-* loads
-* Each resistor is one res_xhigh_po device with the resistance of its 10 kOhm segments in
-* series. Segments one by one give Newton tens of nodes on which it can reach the model's
-* negative-resistance branch, tens of volts outside the rails.
+{%- import "stage1.j2" as stage1 %}
+{#- input staircase of the linear range: 5 mV steps at the output to 0.3 V, then 40 mV steps to 2.4 V #}
+{%- set swing_fine = 60 %}
+{%- set swing_steps = 113 %}
+{%- set swing_hold = 10e-6 %}
+{%- set swing_lead = 10 %}
+{%- set swing_edge = 1e-6 %}
 
 .param vcm=1.65
 
 * common mode
 vss vss 0 0
 vcm cm vss {vcm}
+{{- stage1.unit() }}
 
 * gain-of-20 loop, broken at the inverting input
-vdd_loop vdd_loop vss {vdd}
-ibias_loop vdd_loop ibias_loop 1u
+{{- stage1.supply("loop") }}
 xloop cm inn_loop out_loop ibias_loop vdd_loop vss ia_opamp
 vinj_loop inn_loop fb_loop dc 0 ac 1
-{{- network("loop", "cm") }}
+{{- stage1.network("loop", "cm") }}
 
-* closed-loop gain of 20
-vdd_gain vdd_gain vss {vdd}
-ibias_gain vdd_gain ibias_gain 1u
+* closed-loop gain of 20, and its input noise
+{{- stage1.supply("gain") }}
 vin_gain inp_gain cm dc 0 ac 1
 xgain inp_gain fb_gain out_gain ibias_gain vdd_gain vss ia_opamp
-{{- network("gain", "cm") }}
+{{- stage1.network("gain", "cm") }}
 
 * follower, as each op-amp sees a common-mode signal
 * Both ends of R_G move together then, so R_G is returned to fb and carries no current
 * while its capacitance to the substrate still loads fb. An open end would float at DC.
-vdd_follow vdd_follow vss {vdd}
-ibias_follow vdd_follow ibias_follow 1u
+{{- stage1.supply("follow") }}
 xfollow cm inn_follow out_follow ibias_follow vdd_follow vss ia_opamp
 vinj_follow inn_follow fb_follow dc 0 ac 1
 iinj_follow vss fb_follow dc 0 ac 0
-{{- network("follow", "fb_follow") }}
+{{- stage1.network("follow", "fb_follow") }}
 
-{%- set tags = ["loop", "gain", "follow"] %}
-{%- set inner = {"bias_p": "{vdd-1.69}", "bias_p_mid": "{vdd-1.10}", "casc_bias_p_top": "{vdd-1.12}",
-                 "casc_bias_p": "{vdd-2.46}", "casc_bias_n": "1.22", "fold_p": "{vdd-1.12}",
-                 "fold_n": "{vdd-1.12}", "tail": "{vcm-1.07}", "mirror_p": "0.33", "mirror_n": "0.33",
-                 "mirror_in": "1.04", "out1": "0.8", "miller": "0.8"} %}
+* gain of 20 with I0 drawn from the inverting input, for the linear range
+* R3 returns to a source that the control script sets to the output's operating point, as
+* the virtual ground of stage 2 would hold it. The input climbs or falls in steps held
+* 10 us each, long enough for the output to settle to well under 0.1 % of a step. The
+* first step comes after ten holds, in which the start of the transient dies out.
+{%- for side, sign in [("rise", ""), ("fall", "-")] %}
+{{- stage1.supply(side) }}
+vin_{{ side }} inp_{{ side }} cm dc 0 ac 1 pwl(0 0
+{%- set staircase = namespace(level=0.0) %}
+{%- for step in range(1, swing_steps + 1) %}
+{%- set next = staircase.level + (0.25e-3 if step <= swing_fine else 2e-3) %}
++ {{ "%.7g %s%.7g %.7g %s%.7g" | format((swing_lead + step) * swing_hold, sign, staircase.level, (swing_lead + step) * swing_hold + swing_edge, sign, next) }}
+{%- set staircase.level = next %}
+{%- endfor %}
++ )
+x{{ side }} inp_{{ side }} fb_{{ side }} out_{{ side }} ibias_{{ side }} vdd_{{ side }} vss ia_opamp
+gdraw_{{ side }} fb_{{ side }} vss unit vss 0.75u
+vstage2_{{ side }} stage2_{{ side }} vss {vcm}
+{{- stage1.network(side, "cm", "stage2_" ~ side) }}
+{%- endfor %}
 
-* guess for the operating point, from the corners' own solutions
-* Newton needs every inner net. Its gmin stepping otherwise lands on points far outside the rails.
-{%- for tag in tags %}
-.nodeset v(out_{{ tag }})={vcm} v(fb_{{ tag }})={vcm}
-{%- for net, value in inner.items() %}
-.nodeset v(x{{ tag }}.{{ net }})={{ value }}
-{%- endfor %}
-{%- endfor %}
+{%- set tags = ["loop", "gain", "follow", "rise", "fall"] %}
+{{ stage1.convergence(tags) }}
 
 .control
 set noaskquit
 
-echo "opamp: operating point"
-op
+{{ stage1.operating_point(tags) }}
 
-* refuse an operating point outside the rails
-let railed = 0
-{%- for tag in tags %}
-{%- for node in ["out_" ~ tag, "fb_" ~ tag] %}
-let railed = railed + (v({{ node }}) lt 0) + (v({{ node }}) gt v(vdd_{{ tag }}))
+* return R3 of each swing copy to its output's operating point
+{%- for side in ["rise", "fall"] %}
+let {{ side }}_out_v = v(out_{{ side }})
+set {{ side }}_out = "$&{{ side }}_out_v"
+alter vstage2_{{ side }} dc = ${{ side }}_out
 {%- endfor %}
-{%- endfor %}
-if railed gt 0
-  echo "opamp: error: the operating point lies outside the rails"
-  quit 1
-end
+
+{{ stage1.operating_point(tags) }}
 let idd_ua = -i(vdd_loop) * 1e6
 let vos_mv = (v(inn_loop) - v(cm)) * 1e3
-print idd_ua vos_mv
+let rise_out_v = v(out_rise)
+let fall_out_v = v(out_fall)
+print idd_ua vos_mv rise_out_v fall_out_v
 
 echo "opamp: loops and closed-loop response"
 ac dec 40 1m 1g
@@ -100,6 +96,13 @@ meas ac closed_corner when closed_db = closed_corner_db fall = 1
 let pm_deg = 180 + loop_cross_phase
 let bw_khz = closed_corner / 1e3
 print gain_db bw_khz pm_deg
+
+* small-signal gain of each swing copy at its own operating point
+{%- for side in ["rise", "fall"] %}
+let {{ side }}_gain = real(v(out_{{ side }})[0])
+set {{ side }}_gain = "$&{{ side }}_gain"
+{%- endfor %}
+print rise_gain fall_gain
 
 * follower, voltage ratio
 * R_F is large against the input capacitance, so voltage injection alone reads the loop
@@ -121,6 +124,52 @@ meas ac follow_cross_phase find follow_phase at = follow_cross
 let pm_unity_deg = 180 + follow_cross_phase
 let unity_mhz = follow_cross / 1e6
 print pm_unity_deg unity_mhz
+
+echo "opamp: input noise of the gain-of-20 loop"
+noise v(out_gain) vin_gain dec 20 10 10k
+let noise_uv = inoise_total * 1e6
+print noise_uv
+
+echo "opamp: linear range"
+* Gear integration with steps of 1 us at most. The trapezoidal rule rings, and longer
+* steps put the first output step 1 % off its settled value.
+option method=gear
+tran {{ swing_hold }} {{ "%.7g" | format((swing_lead + swing_steps + 1) * swing_hold) }} 0 {{ swing_edge }}
+linearize
+{%- for side in ["rise", "fall"] %}
+
+* {{ side }}: settled output at the end of each step, from the one at zero input
+if ${{ side }}_gain lt 1
+  echo "opamp: error: the {{ side }} copy has no small-signal gain"
+  quit 1
+end
+let zero = v(out_{{ side }})[{{ swing_lead + 1 }}]
+let excursion = v(out_{{ side }})[{{ swing_lead + 2 }},{{ swing_lead + swing_steps + 1 }}] - zero
+let drive = v(inp_{{ side }})[{{ swing_lead + 2 }},{{ swing_lead + swing_steps + 1 }}] - v(cm)[{{ swing_lead + 2 }},{{ swing_lead + swing_steps + 1 }}]
+let gain_error = abs(excursion / drive / ${{ side }}_gain - 1)
+let last = length(gain_error) - 1
+if gain_error[0] gt 0.01
+  echo "opamp: error: the {{ side }} never reaches the small-signal gain"
+  quit 1
+end
+if gain_error[last] le 0.01
+  echo "opamp: error: the {{ side }} sweep ends before the gain falls"
+  quit 1
+end
+
+* last step within 1 % of the small-signal gain, then the excursion at 1 % between it and the next
+let index = 0
+while gain_error[index + 1] le 0.01
+  let index = index + 1
+end
+let fraction = (0.01 - gain_error[index]) / (gain_error[index + 1] - gain_error[index])
+let {{ side }}_mv = abs(excursion[index] + fraction * (excursion[index + 1] - excursion[index])) * 1e3
+{%- endfor %}
+let swing_mv = rise_mv
+if fall_mv lt rise_mv
+  let swing_mv = fall_mv
+end
+print rise_mv fall_mv swing_mv
 .endc
 
 .end

@@ -40,7 +40,7 @@ Outside CI, the shortest testbench of each block runs once at the corners that c
 ia_opamp
 --------
 
-Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --at vcm=1.35,1.65,1.95`` on the extracted layout of commit 184f75e. Each value is the worst over the three common modes.
+Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --at vcm=1.35,1.65,1.95 -j 1`` on the extracted layout of the resized op-amp (input pair of 640 um2 a side, the capacitor of about 1 pF across R_F in the testbench). Each value is the worst over the three common modes, and every row is met at every crossing. No run needed the power-up that follows a point outside the rails.
 
 .. list-table::
    :header-rows: 1
@@ -50,45 +50,56 @@ Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --
      - bw (kHz)
      - pm (degrees)
      - pm_unity (degrees)
+     - noise (uV)
+     - swing (mV)
    * - ss_cold
-     - 105.4
-     - 149.4
-     - 93.9
-     - 58.0, missed
+     - 98.9
+     - 143.5
+     - 103.8
+     - 88.9
+     - 4.89
+     - 144.6
    * - sf_hot
-     - 91.3
-     - 92.4
-     - 92.3
-     - 76.3
-   * - sf_cold
-     - no value at 1.35 V
-     - no value at 1.35 V
-     - no value at 1.35 V
-     - no value at 1.35 V
-   * - fs_hot
-     - 96.3
-     - 89.8
+     - 83.7
      - 93.3
-     - 65.0
+     - 97.9
+     - 82.4
+     - 6.62
+     - 122.0
+   * - sf_cold
+     - 99.5
+     - 149.6
+     - 101.2
+     - 72.8
+     - 4.91
+     - 146.8
+   * - fs_hot
+     - 89.0
+     - 91.2
+     - 98.8
+     - 88.3
+     - 6.62
+     - 134.9
    * - fs_cold
-     - 105.0
-     - 153.8
-     - 91.7
-     - 68.7
+     - 98.0
+     - 146.6
+     - 101.6
+     - 77.0
+     - 4.91
+     - 147.0
    * - ss_low_passives
-     - 95.0
-     - 96.0
-     - 92.8
-     - 67.8
+     - 87.4
+     - 99.5
+     - 96.9
+     - 80.5
+     - 6.61
+     - 111.7
    * - ff_high_passives
-     - 106.4
-     - 145.6
-     - 91.3
-     - 67.9
+     - 100.0
+     - 133.2
+     - 103.8
+     - 78.1
+     - 4.92
+     - 169.7
 
-Two cases are open and listed here rather than mended:
-
-- At ss_cold the follower's phase margin misses 60 degrees at every common mode, with 59.4 degrees at 1.35 V, 58.9 at 1.65 V and 58.0 at 1.95 V. On the layout of commit 48a41b8 only 1.65 V and 1.95 V missed, at 59.7 and 58.8. The follower crosses over at 5.8 to 6.1 MHz at ss_cold, against 3.1 to 4.5 MHz at the other corners, and that is where the pole of R_F with the input capacitance costs most. A feedback capacitor of a few hundred femtofarads across each R_F in ``ia_amp`` would remove that pole, and should be weighed when stage 1 is assembled.
-- At sf_cold with a common mode of 1.35 V the run gives no value. At the start of each of its three analyses ngspice prints ``Error: 6.36672e+183, 2 out of range for ^`` in line ``b.xrg_gain.x0.brbody``, and signoff voids a run with any ngspice error. Newton does not converge from the testbench's guesses at sf_cold, and one of its steps puts some 3e184 V across the body of R_G in the gain-of-20 testbench, so the square in the voltage coefficient of the PDK's xhigh_po resistor model overflows. Gmin stepping then finds an operating point inside the rails, and the log shows 106.0 dB, 158.3 kHz, 91.1 degrees and 67.7 degrees, but these figures are not judged. The guesses were taken from the tt, ss and ff solutions, and sf at 3.6 V and -40 °C moves the PMOS bias nets outside their reach.
-
-At sf_cold with a common mode of 1.65 V, where the layout of commit 48a41b8 gave no operating point, gmin stepping now converges and every row is met (106.4 dB, 163.0 kHz, 91.1 degrees and 67.4 degrees). The 1.95 V common mode also meets every row.
+The two cases that this table listed for the first op-amp are closed. At ss_cold the follower's margin was 58.0 to 59.4 degrees, with its crossover at about 6 MHz, where the pole of R_F with the input capacitance cost most. The capacitor across R_F cancels that pole, and the margin there is now 88.9 degrees. At sf_cold and 1.35 V the testbench found no operating point, because its guesses for the inner nets were taken from other corners. It now starts Newton from guesses for the outputs and feedback nodes only, with each of those nodes clamped to its rails, and finds the point at every crossing. The gain at sf_hot, 83.7 dB, is the smallest margin of the table.

@@ -99,9 +99,58 @@ These cases came up while ``ia_opamp`` was designed. They are not findings of ei
      - No current flows in R_G for a common-mode signal, so each stage-1 op-amp is a unity-gain follower through R_F = 190 kOhm. R_F and the op-amp's input capacitance form a pole near the follower's crossover, which a gain-of-20 testbench never shows.
      - medium
      - The op-amp has a nulling device in series with its Miller capacitor, and the capacitor was enlarged to 29.5 um square for margin at ff_cold.
-     - Row ``opamp_pm_unity`` at every corner. At the ss_cold crossing it reads 58.8 degrees, which Corner crossings lists as a miss.
+     - Row ``opamp_pm_unity`` at every corner, and the crossings of ``ia_opamp``. The capacitor of about 1 pF across R_F (C7 below) now cancels the pole.
    * - D2
-     - The res_xhigh_po model's voltage coefficient turns a segment's resistance negative beyond about 58 V. Newton and gmin stepping can converge on that branch, with outputs outside the rails and the measured figures wrong.
+     - The res_xhigh_po model's voltage coefficient turns the resistance of one 10 kOhm segment negative beyond about 48 V. Newton, gmin stepping, source stepping and a power-up transient can each settle there, with a node hundreds of volts outside the rails and every figure wrong.
      - medium
-     - Each testbench resistor is one device, Newton gets a guess for every inner net, and the testbench stops with an error when an output or feedback node lies outside the rails.
-     - ``tests/test_opamp_bench.py`` runs the testbench with outputs just inside and just outside the rail.
+     - Each testbench resistor is one device. Each output and feedback node has two diodes without capacitance to its rails, reverse biased at every operating point inside them. Newton starts from guesses for the outputs and feedback nodes only, a power-up from 0 V follows when its point lies outside the rails, and the testbench stops with an error when the point still does.
+     - ``tests/test_opamp_bench.py`` runs the testbench with outputs just inside and just outside the rail, and ``tests/test_operating_point.py`` finds the point of the extracted cell at sf_cold and ss_cold at three common modes.
+
+Review of the first cell
+------------------------
+
+The first ``ia_opamp`` was measured beyond its own rows, and its faults changed the plan. The cases C1 to C7 come from those measurements and R1 to R5 from a review of the changed plan. The table gives the row, test or run that now holds each case, or the cell that will hold it. The figures are from ``signoff run signoff/lufoc.toml`` on the extracted ``ia_opamp`` of this review (see Stage-1 op-amp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Case
+     - Held by
+   * - C1
+     - The calibration loop freezes the IA's input noise on the hold capacitors, 16.6 uV sigma with the first op-amp against 10 uV of budget.
+     - Row ``opamp_noise``, met at 6.6 uV or less at every corner after the input pair grew from 80 to 640 um2 a side and the mirror became longer and narrower. Row ``cal_noise`` stays on the locked pending list until the ``loop`` testbench of ``ia_core`` exists.
+   * - C2
+     - The class-A output sources only 7 uA to 9 uA, so a stage-1 output is linear only to about 100 mV above its operating point.
+     - Row ``opamp_swing``, 109 mV or more at every corner and common mode, with 0.75 uA drawn from the inverting input. The ``amp`` rows on the linear range at +-5 mV and the monotonic response at +-12 mV come with ``ia_amp``.
+   * - C3
+     - The two sides of a matched group saw different wiring, 3.3 fF against 5.2 fF of input-to-drain coupling.
+     - The GDS and extraction tests of one-row and two-row pairs in ``tests/test_matched_wiring.py``, with the patched copy ``rails_in_net_order`` that must fail them.
+   * - C4
+     - Primitives painted flat shapes, so ``ia_top`` could not place signed-off cells.
+     - lvs of ``ia_opamp``, whose layout holds every group as an instance, and ``tests/test_assembly.py``.
+   * - C5
+     - The box of the first op-amp was 58 % empty.
+     - The cell is drawn in two columns from tables. It measured 14,380 um2 against the goal of 16,300 um2 before this review. The input pair that C1 needs is eight times larger, and the cell now measures 18,984 um2, so that goal no longer holds and no row gates the area.
+   * - C6
+     - The testbench's guesses came from other corners' solutions, so sf_cold at 1.65 V found no operating point, and Newton without guesses can settle on the resistor model's negative branch.
+     - The testbench of D2 above, with the rail check kept, and ``tests/test_operating_point.py`` at sf_cold and ss_cold. Every corner of the specification and of the crossings finds its point.
+   * - C7
+     - The follower margin at ss and -40 C was 58.8 degrees.
+     - About 1 pF of cap_mim_m3_1 across R_F, which the testbench carries and ``ia_amp`` will carry, and the crossings of ``ia_opamp`` in Corner crossings, run again on the extracted cell.
+   * - R1
+     - ``cal_noise`` as first written read low through closed switches, left out the loop's filtering and had a transient cross-check that ngspice cannot do.
+     - Row ``cal_noise`` and its hand-calculation test, with the ``loop`` testbench of ``ia_core``. Until then the row stays on the locked pending list.
+   * - R2
+     - The first linear-range row, at +-12 mV, failed in a state that never occurs, because stage 2 is saturated there.
+     - Row ``opamp_swing`` now, and the ``amp`` rows at +-5 mV and 1.95 V and on the monotonic response at +-12 mV with ``ia_amp``.
+   * - R3
+     - 10 uV of frozen noise is out of reach by a slower loop, and a larger input pair costs follower margin.
+     - Rows ``opamp_noise`` and ``opamp_pm_unity``, both met with the larger pair, the longer mirror and the capacitor across R_F. ``cal_noise`` follows with ``ia_core``.
+   * - R4
+     - PHI1 beside VCALP in the shared metal-3 channel puts 0.42 mV on the hold capacitors.
+     - The layout check's rule against a switching net beside a quiet one, and its tests, with ``ia_core``. Neither is built yet.
+   * - R5
+     - T0 is 500, not 800, at ss_hot with code 0.
+     - The ``calamp`` gain row of 44 dB or more, with the calibration amplifier of ``ia_core``, which is not built yet.

@@ -20,7 +20,7 @@ PORTS = {
 # Groups of the schematic's devices. A pair is drawn in common-centroid order;
 # a row gives each device a letter of its pattern, written top row first.
 GROUPS = {
-    "input_pair": {"pair": ["in_p", "in_n"], "order": "ABBA"},
+    "input_pair": {"pair": ["in_p", "in_n"], "order": "ABAB/BABA"},
     "fold_source": {
         "row": {"A": "fold_p", "B": "fold_n", "R": "bias_ref_source"},
         "pattern": "ADA/BRB/BDB/ADA", "pairs": ["AB"], "dummies": True,
@@ -49,8 +49,8 @@ GROUPS = {
 }
 
 # The two columns, top first
-LEFT = ["fold_source", "out_load", "casc_bias_p_top", "mirror", "bias_sink", "null", "casc_bias_n"]
-RIGHT = ["casc_p", "miller", "input_pair", "casc_n"]
+LEFT = ["fold_source", "out_load", "casc_bias_p_top", "mirror", "casc_n", "bias_sink", "null", "casc_bias_n"]
+RIGHT = ["casc_p", "miller", "input_pair"]
 
 # Trunks from the left column's side of the channel to the right's
 TRUNKS = ["bias_p_mid", "casc_bias_n", "ibias", "tail", "mirror_in", "mirror_p", "mirror_n", "miller", "vss",

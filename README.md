@@ -81,7 +81,9 @@ Every device size of a cell lives in its `sizes.toml`, which both the layout scr
 
 ```
 signoff sim signoff/lufoc.toml opamp --corner ss_hot
-signoff sim signoff/lufoc.toml opamp --schematic --samples 40
+signoff sim signoff/lufoc.toml offset --schematic --samples 40
 ```
+
+The `opamp` testbench measures the op-amp's loops, noise and linear range at every corner, and the `offset` testbench, its gain-of-20 loop alone, serves the mismatch samples.
 
 `signoff/crossings.toml` holds the corners that cross the specification's four. It is run by hand, not in CI, for example `signoff sim signoff/crossings.toml opamp --corner ss_cold`.
