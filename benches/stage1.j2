@@ -51,7 +51,7 @@ gbias_{{ tag }} vdd_{{ tag }} ibias_{{ tag }} unit vss 1u
 vunit unit vss 1
 {%- endmacro %}
 
-{#- The operating point, by Newton from the guesses and else by a power-up from 0 V, and its check #}
+{#- The operating point, searched from the guesses and else by a power-up from 0 V, and its check #}
 {%- macro railed(tags) %}
 let railed = 0
 {%- for tag in tags %}
@@ -66,10 +66,10 @@ echo "opamp: operating point"
 op
 {{- railed(tags) }}
 
-* power up from 0 V where Newton's point lies outside the rails
+* power up from 0 V where the point searched from the guesses lies outside the rails
 * Every later analysis then finds its point in the same way, from the same circuit.
 if railed gt 0
-  echo "opamp: the point from Newton lies outside the rails; powering up from 0 V"
+  echo "opamp: the point from the guesses lies outside the rails; powering up from 0 V"
   option method=gear
   optran 0 0 0 1u 300u 100u
   op

@@ -40,7 +40,7 @@ Outside CI, the shortest testbench of each block runs once at the corners that c
 ia_opamp
 --------
 
-Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --at vcm=1.35,1.65,1.95 -j 1`` on the extracted layout of the resized op-amp (input pair of 640 um2 a side, the capacitor of about 1 pF across R_F in the testbench). Each value is the worst over the three common modes, and every row is met at every crossing. No run needed the power-up that follows a point outside the rails.
+Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --at vcm=1.35,1.65,1.95 -j 1`` on the extracted layout of commit 4f748a3 (input pair of 640 um2 a side, the capacitor of about 1 pF across R_F in the testbench). Each value is the worst over the three common modes, and every row is met at every crossing. No run needed the power-up that follows a point outside the rails.
 
 .. list-table::
    :header-rows: 1
@@ -102,4 +102,4 @@ Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --
      - 4.92
      - 169.7
 
-The two cases that this table listed for the first op-amp are closed. At ss_cold the follower's margin was 58.0 to 59.4 degrees, with its crossover at about 6 MHz, where the pole of R_F with the input capacitance cost most. The capacitor across R_F cancels that pole, and the margin there is now 88.9 degrees. At sf_cold and 1.35 V the testbench found no operating point, because its guesses for the inner nets were taken from other corners. It now starts Newton from guesses for the outputs and feedback nodes only, with each of those nodes clamped to its rails, and finds the point at every crossing. The gain at sf_hot, 83.7 dB, is the smallest margin of the table.
+The two cases that this table listed for the first op-amp are closed. At ss_cold the follower's margin was 58.0 to 59.4 degrees, with its crossover at about 6 MHz, where the pole of R_F with the input capacitance cost most. The capacitor across R_F cancels that pole, and the margin there is now 88.9 degrees. At sf_cold and 1.35 V the testbench found no operating point, because its guesses for the inner nets were taken from other corners. It now searches from guesses for the outputs and feedback nodes only, with each of those nodes clamped to its rails, and finds the point at every crossing. The gain at sf_hot, 83.7 dB, is the smallest margin of the table.

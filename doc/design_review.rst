@@ -103,13 +103,13 @@ These cases came up while ``ia_opamp`` was designed. They are not findings of ei
    * - D2
      - The res_xhigh_po model's voltage coefficient turns the resistance of one 10 kOhm segment negative beyond about 48 V. Newton, gmin stepping, source stepping and a power-up transient can each settle there, with a node hundreds of volts outside the rails and every figure wrong.
      - medium
-     - Each testbench resistor is one device. Each output and feedback node has two diodes without capacitance to its rails, reverse biased at every operating point inside them. Newton starts from guesses for the outputs and feedback nodes only, a power-up from 0 V follows when its point lies outside the rails, and the testbench stops with an error when the point still does.
+     - Each testbench resistor is one device. Each output and feedback node has two diodes without capacitance to its rails, reverse biased at every operating point inside them. ngspice searches from guesses for the outputs and feedback nodes only, a power-up from 0 V follows when the point found lies outside the rails, and the testbench stops with an error when the point still does.
      - ``tests/test_opamp_bench.py`` runs the testbench with outputs just inside and just outside the rail, and ``tests/test_operating_point.py`` finds the point of the extracted cell at sf_cold and ss_cold at three common modes.
 
 Review of the first cell
 ------------------------
 
-The first ``ia_opamp`` was measured beyond its own rows, and its faults changed the plan. The cases C1 to C7 come from those measurements and R1 to R5 from a review of the changed plan. The table gives the row, test or run that now holds each case, or the cell that will hold it. The figures are from ``signoff run signoff/lufoc.toml`` on the extracted ``ia_opamp`` of this review (see Stage-1 op-amp).
+The first ``ia_opamp`` was measured beyond its own rows, and its faults changed the plan. The cases C1 to C7 come from those measurements and R1 to R5 from a review of the changed plan. The table gives the row, test or run that now holds each case, or the cell that will hold it. The figures are from ``signoff run signoff/lufoc.toml`` on the extracted ``ia_opamp`` of commit 4f748a3 (see Stage-1 op-amp).
 
 .. list-table::
    :header-rows: 1

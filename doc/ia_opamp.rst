@@ -37,7 +37,7 @@ Note that each op-amp of stage 1 is a unity-gain follower for common-mode signal
 Noise
 -----
 
-The input-referred noise from 10 Hz to 10 kHz is dominated by the 1/f noise of the input pair. At ff_hot, the worst corner, each input device gives 3.3 uV of 1/f and 2.3 uV of thermal noise, each mirror device 1.7 uV and 1.0 uV, and each folding source 0.8 uV and 0.8 uV, for 6.5 uV in all (``.noise`` of the schematic with the contribution of each device). The first op-amp, with 80 um2 a side and a mirror 10 um long, gave 12.5 uV at tt and 13.8 uV at ff_hot.
+The input-referred noise from 10 Hz to 10 kHz is dominated by the 1/f noise of the input pair. At ff_hot, the worst corner, each input device gives 3.3 uV of 1/f and 2.3 uV of thermal noise, each mirror device 1.7 uV and 1.0 uV, and each folding source 0.8 uV and 0.8 uV, for 6.5 uV in all at 1.65 V (``.noise`` of the schematic with the contribution of each device, run while the op-amp was sized, with the Miller capacitor of 29.5 um). The first op-amp, with 80 um2 a side and a mirror 10 um long, gave 12.5 uV at tt and 13.8 uV at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The table gives the worst value over the eleven corners of the specification and
 Layout
 ------
 
-The cell is drawn from the tables of ``cells/ia_opamp/layout.py`` by ``lufoc.assembly``. Each group of devices is a cell of its own with its guard ring, and the groups stand in two columns either side of a channel of metal-3 trunks, one for each of the 19 nets that join two groups or leave the cell. The right column is mirrored, so that every group's rails end at the channel. Where a stub from the right column would cross one from the left, its net gets a second trunk at the far side of the channel, joined to the first by a metal-2 jumper. The cell is 183.82 um by 103.11 um, and signoff measures 18,984 um2 from its GDS. The first layout of this assembly measured 14,380 um2 (commit 184f75e), and the input pair, eight times larger for noise, accounts for most of the growth.
+The cell is drawn from the tables of ``cells/ia_opamp/layout.py`` by ``lufoc.assembly``. Each group of devices is a cell of its own with its guard ring, and the groups stand in two columns either side of a channel of metal-3 trunks, one for each of the 19 nets that join two groups or leave the cell. The right column is mirrored, so that every group's rails end at the channel. Where a stub from the right column would cross one from the left, its net gets a second trunk at the far side of the channel, joined to the first by a metal-2 jumper. The cell is 183.82 um by 103.11 um, and signoff measures 18,984 um2 from its GDS (commit 4f748a3). The first layout of this assembly measured 14,380 um2 (commit 184f75e), and the input pair, eight times larger for noise, accounts for most of the growth.
 
 .. list-table::
    :header-rows: 1
@@ -149,14 +149,14 @@ The ``opamp`` testbench holds five copies of the op-amp, each with its stage-1 l
 
 The input of the two linear-range copies climbs and falls in a staircase after ten holds at 0 V: 60 steps of 0.25 mV, 5 mV at the output, then 53 steps of 2 mV, each held 10 us. The transient uses Gear integration with steps of 1 us at most, and the settled output at the end of each step is compared with the small-signal gain. The excursion at 1 % is interpolated between the last step within it and the next, which reads up to 2 mV low in the fine steps. A run whose first step is already more than 1 % off, or whose last step is still within 1 %, stops with an error rather than give a figure.
 
-The operating point comes from Newton with guesses for the outputs and feedback nodes only, equal to the common mode. Each output and feedback node has two diodes without capacitance to its own rails. They are reverse biased at every operating point inside the rails and keep Newton off the branch where the res_xhigh_po model's voltage coefficient turns the resistance of a 10 kOhm segment negative, beyond about 48 V across it, where Newton, gmin stepping, source stepping and a power-up transient each settled on some corners without them. Where Newton's point still lies outside the rails, the testbench powers the circuit up from 0 V with ngspice's ``optran`` (the sources ramp over 100 us and the circuit settles for 200 us more) and takes that point. It stops with an error when an output or feedback node lies outside the rails after both. Each resistor is one device with the resistance of its 10 kOhm segments in series, which keeps the count of such nodes low.
+ngspice searches the operating point (Newton, then gmin and source stepping) from guesses for the outputs and feedback nodes only, equal to the common mode. Each output and feedback node has two diodes without capacitance to its own rails. They are reverse biased at every operating point inside the rails and keep the search off the branch where the res_xhigh_po model's voltage coefficient turns the resistance of a 10 kOhm segment negative, beyond about 48 V across it, where Newton, gmin stepping, source stepping and a power-up transient each settled on some corners without them. Where the point found still lies outside the rails, the testbench powers the circuit up from 0 V with ngspice's ``optran`` (the sources ramp over 100 us and the circuit settles for 200 us more) and takes that point. It stops with an error when an output or feedback node lies outside the rails after both. Each resistor is one device with the resistance of its 10 kOhm segments in series, which keeps the count of such nodes low.
 
 The testbenches are checked against a two-pole model with known poles, gain, offset, input noise and output clip in ``tests/test_opamp_bench.py`` and ``tests/test_offset_bench.py``. ``tests/test_operating_point.py`` extracts the cell and finds its operating point at sf_cold and ss_cold at the three common modes, each output within 0.1 mV of its expected value.
 
 Results
 -------
 
-The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted layout of this change (area 18,984 um2), at the common modes 1.35 V, 1.65 V and 1.95 V. Each cell gives the worst value over the three. No run needed the power-up.
+The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted layout of commit 4f748a3 (area 18,984 um2), at the common modes 1.35 V, 1.65 V and 1.95 V. Each cell gives the worst value over the three. No run needed the power-up.
 
 .. list-table::
    :header-rows: 1
