@@ -4,7 +4,7 @@ import pytest
 
 from lufoc import netlist
 
-from test_opamp_bench import A0, CASES, ROOT, TEMPERATURE, VCM, VDD, card, resistances, run_bench
+from test_opamp_bench import A0, CASES, ROOT, VCM, VDD, card, loop_resistances, run_bench
 
 BENCH = ROOT / "benches" / "offset.sp.j2"
 # the op-amp and its stage-1 load
@@ -26,10 +26,7 @@ def deck():
 @pytest.fixture(scope="module")
 def closed_gain(deck, tmp_path_factory, say):
     """DC gain of the loop from the model's offset to its output, with the kit's R_F and R_G/2 at tt."""
-    _, rf_model, rf = card(deck, "xrf_loop")
-    _, rg_model, rg = card(deck, "xrg_loop")
-    found = resistances(tmp_path_factory.mktemp("resistors"), say, "tt", VDD, TEMPERATURE, [VCM],
-                        {"rf": (rf_model, rf["l"]), "rg": (rg_model, rg["l"])})
+    found = loop_resistances(deck, "loop", tmp_path_factory.mktemp("resistors"), say)
     beta = found["rg", VCM] / (found["rf", VCM] + found["rg", VCM])
     return 1 / (beta + 1 / A0)
 

@@ -162,6 +162,13 @@ def crossing(loop):
     return low
 
 
+def loop_resistances(deck, tag, folder, say):
+    """R_F and R_G/2 of one copy of a rendered deck, from the kit at tt."""
+    _, rf_model, rf = card(deck, f"xrf_{tag}")
+    _, rg_model, rg = card(deck, f"xrg_{tag}")
+    return resistances(folder, say, "tt", VDD, TEMPERATURE, [VCM], {"rf": (rf_model, rf["l"]), "rg": (rg_model, rg["l"])})
+
+
 def model(frequency):
     s = 2j * math.pi * frequency
     return A0 / ((1 + s / (2 * math.pi * P1)) * (1 + s / (2 * math.pi * P2)))
@@ -175,12 +182,9 @@ def deck():
 @pytest.fixture(scope="module")
 def load(deck, tmp_path_factory, say):
     """R_F and R_G/2 at tt from the kit, and the feedback capacitor from its size in the deck."""
-    _, rf_model, rf = card(deck, "xrf_gain")
-    _, rg_model, rg = card(deck, "xrg_gain")
     _, cf_model, cf = card(deck, "xcf_gain")
     assert cf_model == "sky130_fd_pr__cap_mim_m3_1"
-    found = resistances(tmp_path_factory.mktemp("resistors"), say, "tt", VDD, TEMPERATURE, [VCM],
-                        {"rf": (rf_model, rf["l"]), "rg": (rg_model, rg["l"])})
+    found = loop_resistances(deck, "gain", tmp_path_factory.mktemp("resistors"), say)
     capacitance = MIM_DENSITY * (float(cf["w"]) + MIM_GROWTH) * (float(cf["l"]) + MIM_GROWTH)
     say(f"R_F {found['rf', VCM]:.1f} Ohm, R_G/2 {found['rg', VCM]:.1f} Ohm, C_F {capacitance * 1e15:.1f} fF")
     return {"rf": found["rf", VCM], "rg": found["rg", VCM], "cf": capacitance}
