@@ -63,7 +63,7 @@ The input-referred noise from 10 Hz to 10 kHz is dominated by the 1/f noise of t
      - 6.6
      - 79.3
 
-The table gives the worst value over the eleven corners of the specification and the crossings, at common modes of 1.35 V and 1.95 V, from runs of the ``opamp`` testbench on the schematic with the capacitor across R_F and the Miller capacitor of 29.5 um, made in ngspice while the op-amp was sized. Their decks were not kept. A longer mirror lowers its noise but slows the pole at ``mirror_in``, which costs follower margin. The narrower mirror of 12 um keeps most of the noise of the 20 um one and most of the margin of the 10 um one. The Miller capacitor was then cut to 28 um square, which raised the bandwidth at ss_hot by 9 % for 1.5 degrees of follower margin.
+The table gives the worst value over the eleven corners of the specification and the crossings, at common modes of 1.35 V and 1.95 V, from runs of the ``opamp`` testbench on the schematic with the capacitor across R_F and the Miller capacitor of 29.5 um, made in ngspice while the op-amp was sized. Their decks were not kept. A longer mirror lowers its noise but slows the pole at ``mirror_in``, which costs follower margin. The narrower mirror, 12 um long, comes within 0.3 uV of the noise of the 20 um one and within 1 degree of the margin of the 10 um one. The Miller capacitor was then cut to 28 um square, which raised the bandwidth at ss_hot by 9 % for 1.5 degrees of follower margin.
 
 ``null``, the fully-on NMOS of the Miller branch, contributes 2 nV to 8 nV of the 4.8 uV to 6.6 uV at the eight corners where it was taken, so a negative thermal noise of the kit's model in that device could not make the figure read low. Its contribution was shown rather than replaced by a resistor. Note also that the body of the kit's res_xhigh_po model is a voltage-dependent resistor, which ngspice treats as noiseless, so the figure leaves out the thermal noise of R_F and R_G/2. By hand that is 4kT (R_F || R_G/2), 1.24 uV over the band, which raises the worst figure from 6.63 uV to 6.74 uV when added in quadrature. The same model keeps its body resistance at its 25 C value at every temperature in ngspice.
 
@@ -151,7 +151,7 @@ The input of the two linear-range copies climbs and falls in a staircase after t
 
 ngspice searches the operating point (Newton, then gmin and source stepping) from guesses for the outputs and feedback nodes only, equal to the common mode. Each output and feedback node has two diodes without capacitance to its own rails. They are reverse biased at every operating point inside the rails and keep the search off the branch where the res_xhigh_po model's voltage coefficient turns the resistance of a 10 kOhm segment negative, beyond about 48 V across it, where Newton, gmin stepping, source stepping and a power-up transient each settled on some corners without them. Where the point found still lies outside the rails, the testbench powers the circuit up from 0 V with ngspice's ``optran`` (the sources ramp over 100 us and the circuit settles for 200 us more) and takes that point. It stops with an error when an output or feedback node lies outside the rails after both. Each resistor is one device with the resistance of its 10 kOhm segments in series, which keeps the count of such nodes low.
 
-The testbenches are checked against a two-pole model with known poles, gain, offset, input noise and output clip in ``tests/test_opamp_bench.py`` and ``tests/test_offset_bench.py``. ``tests/test_operating_point.py`` extracts the cell and finds its operating point at sf_cold and ss_cold at the three common modes, each output within 0.1 mV of its expected value.
+The testbenches are checked against a two-pole model with known poles, gain, offset, input noise and output clip in ``tests/test_opamp_bench.py`` and ``tests/test_offset_bench.py``. ``tests/test_operating_point.py`` extracts the cell and finds its operating point at sf_cold and ss_cold at the three common modes, with each output within 50 mV of its expected value, and forces the power-up, which must reach the same point.
 
 Results
 -------
