@@ -120,7 +120,7 @@ The first ``ia_opamp`` was measured beyond its own rows, and its faults changed 
      - Held by
    * - C1
      - The calibration loop freezes the IA's input noise on the hold capacitors, 16.6 uV sigma with the first op-amp against 10 uV of budget.
-     - Row ``opamp_noise``, met at 6.6 uV or less at every corner after the input pair grew from 80 to 640 um2 a side and the mirror became longer and narrower. Row ``cal_noise`` stays on the locked pending list until the ``loop`` testbench of ``ia_core`` exists.
+     - Row ``opamp_noise``, met at 6.6 uV or less at every corner after the input pair grew from 80 to 640 um2 a side and the mirror became longer and narrower. Row ``cal_noise`` is written in ``signoff/rows.toml`` and stays pending until the ``loop`` testbench of ``ia_core`` exists.
    * - C2
      - The class-A output sources only 7 uA to 9 uA, so a stage-1 output is linear only to about 100 mV above its operating point.
      - Row ``opamp_swing``, 109 mV or more at every corner and common mode, with 0.75 uA drawn from the inverting input. The ``amp`` rows on the linear range at +-5 mV and the monotonic response at +-12 mV come with ``ia_amp``.
@@ -141,7 +141,7 @@ The first ``ia_opamp`` was measured beyond its own rows, and its faults changed 
      - About 1 pF of cap_mim_m3_1 across R_F, which the testbench carries and ``ia_amp`` will carry, and the crossings of ``ia_opamp`` in Corner crossings, run again on the extracted cell.
    * - R1
      - ``cal_noise`` as first written read low through closed switches, left out the loop's filtering and had a transient cross-check that ngspice cannot do.
-     - Row ``cal_noise`` and its hand-calculation test, with the ``loop`` testbench of ``ia_core``. Until then the row stays on the locked pending list.
+     - Row ``cal_noise`` and its hand-calculation test, with the ``loop`` testbench of ``ia_core``. Until then the row is pending.
    * - R2
      - The first linear-range row, at +-12 mV, failed in a state that never occurs, because stage 2 is saturated there.
      - Row ``opamp_swing`` now, and the ``amp`` rows at +-5 mV and 1.95 V and on the monotonic response at +-12 mV with ``ia_amp``.
