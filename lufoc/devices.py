@@ -238,22 +238,9 @@ def read_mag(path):
     if not path.is_file():
         raise magic.MagicError(f"no such cell file: {path}")
     layers = {}
-    layer = None
-
-    # A file with no magscale line counts in whole lambda (0.01 um)
-    scale = 1.0
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "magscale":
-            scale = int(words[2]) / int(words[1])
-        elif words[0] == "<<":
-            layer = words[1] if len(words) == 3 else None
-        elif words[0] == "rect" and layer is not None:
-            values = [int(word) * magic.GRID * 2 / scale for word in words[1:5]]
-            if layer != "checkpaint":
-                layers.setdefault(layer, []).append(Rect(*values))
+    for layer, words, microns in magic.mag_lines(path.read_text()):
+        if words[0] == "rect" and layer not in (None, "checkpaint"):
+            layers.setdefault(layer, []).append(Rect(*(microns(word) for word in words[1:5])))
     if not layers:
         raise magic.MagicError(f"{path}: no shapes")
     return layers

@@ -32,6 +32,24 @@ def snap_up(value):
     return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
+def mag_lines(text):
+    """Each line of a .mag file as (section, words, microns), microns turning a count into um.
+
+    A file with no magscale line counts in whole lambda (0.01 um)."""
+    scale = 1.0
+    section = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "magscale":
+            scale = int(words[2]) / int(words[1])
+        elif words[0] == "<<":
+            section = words[1] if len(words) == 3 else None
+        else:
+            yield section, words, lambda count, scale=scale: int(count) * GRID * 2 / scale
+
+
 def on_grid(value, step=GRID):
     steps = value / step
     return abs(steps - round(steps)) < 1e-6

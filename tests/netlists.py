@@ -45,19 +45,11 @@ def transistors(path):
 
 def port_labels(mag):
     """(net, layer, box, index, use, class) of every label of a .mag file, box in microns."""
-    scale = 1.0
-    section = None
     found = []
-    for line in mag.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "magscale":
-            scale = int(words[2]) / int(words[1])
-        elif words[0] == "<<":
-            section = words[1]
-        elif section == "labels" and words[0] in ("rlabel", "flabel"):
-            box = Rect(*(int(word) * magic.GRID * 2 / scale for word in words[2:6]))
+    for section, words, microns in magic.mag_lines(mag.read_text()):
+        line = " ".join(words)
+        if section == "labels" and words[0] in ("rlabel", "flabel"):
+            box = Rect(*(microns(word) for word in words[2:6]))
             found.append([words[-1], words[1], box, None, None, None])
         elif section == "labels" and words[0] == "port":
             # A port without a use or class is written as "port N nsew"

@@ -172,3 +172,19 @@ def test_cell_that_places_itself_is_refused(tmp_path):
     cell.children["top"] = top
     with pytest.raises(LayoutError, match="top places itself"):
         magic.run(top, tmp_path)
+
+
+def test_mag_lines_scale_and_sections():
+    text = "magic\ntech sky130A\nrect 0 0 2 2\nmagscale 1 2\n<< metal1 >>\nrect 0 0 4 8\n<< end >> x\nrect 0 0 4 4\n"
+    lines = list(magic.mag_lines(text))
+    assert [(section, words[0]) for section, words, _ in lines] == [
+        (None, "magic"), (None, "tech"), (None, "rect"), ("metal1", "rect"), (None, "rect")]
+
+    # whole lambda before magscale, half lambda after it
+    assert lines[2][2]("2") == pytest.approx(0.02)
+    assert lines[3][2]("8") == pytest.approx(0.04)
+
+
+def test_mag_lines_refuse_a_garbled_magscale():
+    with pytest.raises(ValueError):
+        list(magic.mag_lines("magscale one 2\n"))
