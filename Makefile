@@ -2,8 +2,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-CELLS := ia_opamp
-BENCHES := opamp offset
+CELLS := ia_opamp ia_ota_fd ia_amp
+BENCHES := opamp offset amp
 LIBRARY := $(wildcard lufoc/*.py lufoc/primitives/*.py)
 RENDERING := lufoc/netlist.py lufoc/devices.py lufoc/kit.py
 
@@ -13,7 +13,7 @@ DECKS := $(BENCHES:%=build/benches/%.sp)
 
 .PHONY: all views signoff test clean
 
-all: signoff
+all: check signoff
 
 views: $(NETLISTS) $(LAYOUTS) $(DECKS)
 
@@ -29,6 +29,9 @@ build/netlist/%.spice: cells/%/schematic.spice.j2 cells/%/sizes.toml $(RENDERING
 build/gds/%.gds: cells/%/layout.py cells/%/sizes.toml cells/%/schematic.spice.j2 $(LIBRARY) $(VENV)/ready
 	$(PYTHON) cells/$*/layout.py $@
 
+# A cell that places other cells is rebuilt when one of them changes
+build/gds/ia_amp.gds: $(wildcard cells/ia_opamp/* cells/ia_ota_fd/*)
+
 build/benches/%.sp: benches/%.sp.j2 benches/stage1.j2 $(RENDERING) $(VENV)/ready
 	$(PYTHON) -m lufoc.netlist $< $@
 
@@ -40,3 +43,14 @@ test: $(VENV)/ready
 
 clean:
 	rm -rf build
+
+# Layout check of every cell that declares its matched groups
+MATCHED := $(patsubst cells/%/match.toml,%,$(wildcard cells/*/match.toml))
+
+.PHONY: check
+check: $(MATCHED:%=build/gds/%.gds) $(VENV)/ready
+	@failed=""; \
+	for cell in $(MATCHED); do \
+	    $(PYTHON) -m lufoc.check $$cell --gds build/gds/$$cell.gds --match cells/$$cell/match.toml || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "check: failed:$$failed"; exit 1; fi

@@ -18,8 +18,13 @@ x{{ name }} {{ first }} {{ last }} vss sky130_fd_pr__res_xhigh_po_1p41 l={{ "%.3
 xcf_{{ tag }} fb_{{ tag }} out_{{ tag }} sky130_fd_pr__cap_mim_m3_1 w={{ feedback_side }} l={{ feedback_side }}
 {{- resistor("rg_" ~ tag, "fb_" ~ tag, far, 1) }}
 {{- resistor("r3_" ~ tag, "out_" ~ tag, r3_return, 2) }}
-{%- for node in ["out_" ~ tag, "fb_" ~ tag] %}
-dhigh_{{ node }} {{ node }} vdd_{{ tag }} clamp
+{{- clamps(["out_" ~ tag, "fb_" ~ tag], "vdd_" ~ tag) }}
+{%- endmacro %}
+
+{#- Two diodes from each node to the rails, for the operating point #}
+{%- macro clamps(nodes, supply) %}
+{%- for node in nodes %}
+dhigh_{{ node }} {{ node }} {{ supply }} clamp
 dlow_{{ node }} vss {{ node }} clamp
 {%- endfor %}
 {%- endmacro %}
@@ -45,6 +50,15 @@ gbias_{{ tag }} vdd_{{ tag }} ibias_{{ tag }} unit vss 1u
 {%- endfor %}
 {%- endmacro %}
 
+{#- The clamp model alone, for a testbench that writes its own guesses #}
+{%- macro clamp_model() %}
+* The res_xhigh_po model turns its resistance negative some 48 V across a 10 kOhm segment,
+* and Newton can settle there with a node hundreds of volts outside the rails. Two diodes
+* without capacitance, reverse biased at every operating point inside the rails, hold
+* each clamped node within a diode drop of the rails while the operating point is sought.
+.model clamp d is=1e-18
+{%- endmacro %}
+
 {#- The bias currents are transconductances of the unit source, which a power-up ramp scales.
     ngspice 45 leaves current sources at zero after the ramp of optran. #}
 {%- macro unit() %}
@@ -52,31 +66,40 @@ vunit unit vss 1
 {%- endmacro %}
 
 {#- The operating point, searched from the guesses and else by a power-up from 0 V, and its check #}
-{%- macro railed(tags) %}
+{%- macro railed(checks) %}
 let railed = 0
-{%- for tag in tags %}
-{%- for node in ["out_" ~ tag, "fb_" ~ tag] %}
-let railed = railed + (v({{ node }}) lt 0) + (v({{ node }}) gt v(vdd_{{ tag }}))
-{%- endfor %}
+{%- for node, supply in checks %}
+let railed = railed + (v({{ node }}) lt 0) + (v({{ node }}) gt v({{ supply }}))
 {%- endfor %}
 {%- endmacro %}
 
-{%- macro operating_point(tags) %}
-echo "opamp: operating point"
+{#- checks: each node with the supply that bounds it; label: the testbench's name in its messages #}
+{%- macro settled(checks, label) %}
+echo "{{ label }}: operating point"
 op
-{{- railed(tags) }}
+{{- railed(checks) }}
 
 * power up from 0 V where the point searched from the guesses lies outside the rails
 * Every later analysis then finds its point in the same way, from the same circuit.
 if railed gt 0
-  echo "opamp: the point from the guesses lies outside the rails; powering up from 0 V"
+  echo "{{ label }}: the point from the guesses lies outside the rails; powering up from 0 V"
   option method=gear
   optran 0 0 0 1u 300u 100u
   op
-{{- railed(tags) | indent(2) }}
+{{- railed(checks) | indent(2) }}
 end
 if railed gt 0
-  echo "opamp: error: the operating point lies outside the rails"
+  echo "{{ label }}: error: the operating point lies outside the rails"
   quit 1
 end
+{%- endmacro %}
+
+{%- macro operating_point(tags) %}
+{%- set checks = [] %}
+{%- for tag in tags %}
+{%- for node in ["out_" ~ tag, "fb_" ~ tag] %}
+{%- set _ = checks.append((node, "vdd_" ~ tag)) %}
+{%- endfor %}
+{%- endfor %}
+{{- settled(checks, "opamp") }}
 {%- endmacro %}

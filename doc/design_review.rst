@@ -54,12 +54,12 @@ First review
      - A layout check that demands mirror symmetry of every row rejects a clean ABAB over BABA group.
      - medium
      - The check judges the order type that ``match.toml`` declares: mirror symmetry of each row for ABBA, and 180-degree symmetry about the centre for two rows.
-     - Tests of the layout check. They come with the layout check, which is not built yet.
+     - ``tests/test_check.py``: ABBA and ABAB over BABA pass, AABB and one-row ABAB fail. The fault ``mirror_side_by_side`` draws a load mirror of ``ia_ota_fd`` side by side and must fail ``make check``.
 
 Second review
 -------------
 
-These cases were found by reading the plan, without simulation. Neither can be shown by a simulation yet, because the testbenches they concern belong to cells that are not built.
+These cases were found by reading the plan, without simulation. S1 can be shown only once ``ia_top`` is built. S2 is held for stage 2 now.
 
 .. list-table::
    :header-rows: 1
@@ -79,12 +79,12 @@ These cases were found by reading the plan, without simulation. Neither can be s
      - No output load is stated, so the output stage is proved only unloaded. A 10 pF sampler moves the OTA's output pole to about 1 MHz, where its common-mode loop can ring with every row passing.
      - medium
      - The datasheet will state a maximum load of 10 pF from each output to VSS. The ``cal``, ``top`` and ``loop`` testbenches carry it, and ``ia_ota_fd`` gets a row for its common-mode phase margin with that load.
-     - The OTA row comes with ``ia_ota_fd``, the testbenches with ``ia_core`` and ``ia_top``. Their pending rows carry the rule.
+     - Row ``amp_cm_pm`` of the ``amp`` testbench, which loads each output of ``ia_amp`` with 10 pF: 64.0 degrees or more after extraction (see Signal path). The ``cal``, ``top`` and ``loop`` testbenches come with ``ia_core`` and ``ia_top``, and their pending rows carry the rule.
 
 Found in design
 ---------------
 
-These cases came up while ``ia_opamp`` was designed. They are not findings of either review.
+These cases came up while ``ia_opamp`` and ``ia_ota_fd`` were designed. They are not findings of either review.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +105,11 @@ These cases came up while ``ia_opamp`` was designed. They are not findings of ei
      - medium
      - Each testbench resistor is one device. Each output and feedback node has two diodes without capacitance to its rails, reverse biased at every operating point inside them. ngspice searches from guesses for the outputs and feedback nodes only, a power-up from 0 V follows when the point found lies outside the rails, and the testbench stops with an error when the point still does.
      - ``tests/test_opamp_bench.py`` runs the testbench with outputs just inside and just outside the rail, and ``tests/test_operating_point.py`` finds the point of the extracted cell at sf_cold and ss_cold at three common modes.
+   * - D3
+     - At 3.3 V the output common mode of 1.65 V asks for both outputs of a saturated stage 2 at their rails. The common-mode loop loses control, the low output rests on its sink, and R4 feeds the growing stage-1 output through to it, so the differential output falls by about 0.6 mV per 1 mV of input beyond saturation. No strict reading of a monotonic response holds there.
+     - low
+     - The response is held as the largest fall from one 1 mV step to the next, at most 1 mV (0.03 % of the saturated output), and the sign at every level. Sinks of 15 uA would bring the fall to 0.14 mV for 12 uA more supply current.
+     - Rows ``amp_fold`` (0.70 mV at tt, 1.95 V; 0 at the other corners) and ``amp_sign`` (no level of the wrong sign).
 
 Review of the first cell
 ------------------------
@@ -123,7 +128,7 @@ The first ``ia_opamp`` was measured beyond its own rows, and its faults changed 
      - Row ``opamp_noise``, met at 6.6 uV or less at every corner after the input pair grew from 80 to 640 um2 a side and the mirror became longer and narrower. Row ``cal_noise`` is written in ``signoff/rows.toml`` and stays pending until the ``loop`` testbench of ``ia_core`` exists.
    * - C2
      - The class-A output sources only 7 uA to 9 uA, so a stage-1 output is linear only to about 100 mV above its operating point.
-     - Row ``opamp_swing``, 109 mV or more at every corner and common mode, with 0.75 uA drawn from the inverting input. The ``amp`` rows on the linear range at +-5 mV and the monotonic response at +-12 mV come with ``ia_amp``.
+     - Row ``opamp_swing``, 109 mV or more at every corner and common mode, with 0.75 uA drawn from the inverting input, and the ``amp`` rows of ``ia_amp``: ``amp_linear`` (0.028 % at most at +-5 mV and 1.95 V), ``amp_fold`` and ``amp_sign`` at +-12 mV.
    * - C3
      - The two sides of a matched group saw different wiring, 3.3 fF against 5.2 fF of input-to-drain coupling.
      - The GDS and extraction tests of one-row and two-row pairs in ``tests/test_matched_wiring.py``, with the patched copy ``rails_in_net_order`` that must fail them.
@@ -132,7 +137,7 @@ The first ``ia_opamp`` was measured beyond its own rows, and its faults changed 
      - lvs of ``ia_opamp``, whose layout holds every group as an instance, and ``tests/test_assembly.py``.
    * - C5
      - The box of the first op-amp was 58 % empty.
-     - The cell is drawn in two columns from tables. It measured 14,380 um2 against the goal of 16,300 um2 before this review. The input pair that C1 needs is eight times larger, and the cell now measures 18,984 um2, so that goal no longer holds and no row gates the area.
+     - The cell is drawn in two columns from tables. It measured 14,380 um2 against the goal of 16,300 um2 before this review. The input pair that C1 needs is eight times larger, and the cell measured 18,984 um2, so that goal no longer holds and no row gates the area. Its ports now run to its top edge, so that ``ia_amp`` can place it, and it measures 19,168 um2.
    * - C6
      - The testbench's guesses came from other corners' solutions, so sf_cold at 1.65 V found no operating point, and Newton without guesses can settle on the resistor model's negative branch.
      - The testbench of D2 above, with the rail check kept, and ``tests/test_operating_point.py`` at sf_cold and ss_cold. Every corner of the specification and of the crossings finds its point.
@@ -144,13 +149,13 @@ The first ``ia_opamp`` was measured beyond its own rows, and its faults changed 
      - Row ``cal_noise`` and its hand-calculation test, with the ``loop`` testbench of ``ia_core``. Until then the row is pending.
    * - R2
      - The first linear-range row, at +-12 mV, failed in a state that never occurs, because stage 2 is saturated there.
-     - Row ``opamp_swing`` now, and the ``amp`` rows at +-5 mV and 1.95 V and on the monotonic response at +-12 mV with ``ia_amp``.
+     - Row ``opamp_swing``, and the ``amp`` rows at +-5 mV and 1.95 V and on the response at +-12 mV (D3 below).
    * - R3
      - 10 uV of frozen noise is out of reach by a slower loop, and a larger input pair costs follower margin.
      - Rows ``opamp_noise`` and ``opamp_pm_unity``, both met with the larger pair, the longer mirror and the capacitor across R_F. ``cal_noise`` follows with ``ia_core``.
    * - R4
      - PHI1 beside VCALP in the shared metal-3 channel puts 0.42 mV on the hold capacitors.
-     - The layout check's rule against a switching net beside a quiet one, and its tests, with ``ia_core``. Neither is built yet.
+     - The layout check's rule against a switching net within 2 um of a quiet one on one layer, or over it on the next, with its tests in ``tests/test_check.py``. It holds the hold nodes once ``ia_core`` declares them.
    * - R5
      - T0 is 500, not 800, at ss_hot with code 0.
      - The ``calamp`` gain row of 44 dB or more, with the calibration amplifier of ``ia_core``, which is not built yet.

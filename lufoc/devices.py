@@ -30,6 +30,20 @@ class Kind:
     diffusion: str | None
     width: tuple
     length: tuple
+    resistor: bool = False
+
+
+# The kit's res_xhigh_po widths (um), each with a model of its own
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# The kit's generator takes 0.5 um, but draws the body 0.16 um shorter than
+# l, and a body under 0.35 um fails P+ poly.1a in Magic's full rules
+XHIGH_PO_LENGTH = 0.51
+
+
+def xhigh_po_model(width):
+    """The kit's res_xhigh_po model of a width, such as sky130_fd_pr__res_xhigh_po_1p41 for 1.41 um."""
+    return "sky130_fd_pr__res_xhigh_po_" + f"{width:.2f}".replace(".", "p")
 
 
 # Device kinds
@@ -40,9 +54,12 @@ KINDS = {
                  width=(0.42, math.inf), length=(0.5, math.inf)),
     "mim": Kind("sky130_fd_pr__cap_mim_m3_1", transistor=False, body=None, ring=None, diffusion=None,
                 width=(2.0, 30.0), length=(2.0, 30.0)),
+    "xhigh_po": Kind(xhigh_po_model(1.41), transistor=False, body="vss", ring="ptap", diffusion=None,
+                     width=(1.41, 1.41), length=(XHIGH_PO_LENGTH, math.inf), resistor=True),
 }
 TRANSISTORS = {name: kind.model for name, kind in KINDS.items() if kind.transistor}
-CAPACITORS = {name: kind.model for name, kind in KINDS.items() if not kind.transistor}
+RESISTORS = {name: kind.model for name, kind in KINDS.items() if kind.resistor}
+CAPACITORS = {name: kind.model for name, kind in KINDS.items() if not kind.transistor and not kind.resistor}
 BODY_NETS = {name: kind.body for name, kind in KINDS.items() if kind.body is not None}
 
 # A unit count above this is taken for a typing slip. It is four times the 64
@@ -220,6 +237,54 @@ class Capacitor(Device):
         return Unit(cell, everything, {"top": top[0], "bottom": bottom}, layers)
 
 
+class Resistor(Device):
+    """One res_xhigh_po segment: a body w wide and l long between a head at each end.
+
+    Kind xhigh_po, which schematics name, is the 1.41 um segment. The kit's
+    other widths have models of their own but no kind; give kind None for
+    them, and the model follows the width.
+    """
+
+    kinds = RESISTORS
+
+    def __init__(self, kind, w, l):
+        if kind is not None:
+            super().__init__(kind, w, l)
+            return
+        w = positive_size(w, "width")
+        if not any(abs(w - width) < 1e-9 for width in XHIGH_PO_WIDTHS):
+            raise DeviceError(f"width {w:g} um is none of the kit's res_xhigh_po widths "
+                              f"({', '.join(f'{width:g}' for width in XHIGH_PO_WIDTHS)} um)")
+        self.name = xhigh_po_model(w)
+        self.kind = next((name for name, model in RESISTORS.items() if model == self.name), None)
+        self.w = w
+        self.l = device_size("xhigh_po", "length", l)
+
+    @property
+    def ring(self):
+        return KINDS["xhigh_po"].ring
+
+    @property
+    def body(self):
+        return KINDS["xhigh_po"].body
+
+    def key(self):
+        words = f"{self.name.removeprefix('sky130_fd_pr__')}_l{magic.tcl_value(self.l)}"
+        return re.sub(r"[^A-Za-z0-9_]", "p", words)
+
+    def parameters(self):
+        # One segment, no guard ring of the generator's own, metal 1 over both heads
+        return {"w": self.w, "l": self.l, "m": 1, "nx": 1, "guard": 0, "snake": 0, "vias": 1}
+
+    def describe(self, cell, layers):
+        heads = groups(layers.get("metal1", []) + layers.get("viali", []))
+        if len(heads) != 2:
+            raise magic.MagicError(f"{cell}: expected two metal1 heads, found {len(heads)}")
+        bottom, top = sorted(heads, key=lambda rect: rect.y0)
+        everything = magic.bounding(rect for name, rects in layers.items() for rect in rects)
+        return Unit(cell, everything, {"top": top, "bottom": bottom}, layers)
+
+
 def device(kind, w, l, fingers=1):
     if kind in TRANSISTORS:
         return Transistor(kind, w, l, fingers)
@@ -227,7 +292,11 @@ def device(kind, w, l, fingers=1):
         if fingers != 1:
             raise DeviceError("a MIM unit has no fingers")
         return Capacitor(kind, w, l)
-    raise DeviceError(f"unknown device {kind!r} (one of {', '.join([*TRANSISTORS, *CAPACITORS])})")
+    if kind in RESISTORS:
+        if fingers != 1:
+            raise DeviceError("a resistor segment has no fingers")
+        return Resistor(kind, w, l)
+    raise DeviceError(f"unknown device {kind!r} (one of {', '.join(KINDS)})")
 
 
 # Reading .mag files

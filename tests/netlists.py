@@ -2,12 +2,18 @@
 
 import pathlib
 
-from lufoc import magic
+from lufoc import devices, magic
 from lufoc.magic import Rect
+
+# Models whose card carries no w, because the kit's subcircuit has one width
+FIXED_WIDTHS = {devices.xhigh_po_model(width): width for width in devices.XHIGH_PO_WIDTHS}
 
 
 def read_netlist(path):
-    """The port list and (model, nets, w, l) of every device card of a flat netlist."""
+    """The port list and (model, nets, w, l) of every device card of a flat netlist.
+
+    A res_xhigh_po card holds no w, which is taken from the model's one width.
+    """
     path = pathlib.Path(path)
     cards = []
     for line in path.read_text().splitlines():
@@ -25,6 +31,8 @@ def read_netlist(path):
             continue
         models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
         values = dict(word.split("=", 1) for word in words if "=" in word)
+        if len(models) == 1 and "w" not in values and words[models[0]] in FIXED_WIDTHS:
+            values["w"] = str(FIXED_WIDTHS[words[models[0]]])
         if words[0][0] not in "xX" or len(models) != 1 or not {"w", "l"} <= set(values):
             raise AssertionError(f"unparsed netlist card in {path}: {card}")
         found.append((words[models[0]], tuple(words[1:models[0]]), float(values["w"]), float(values["l"])))

@@ -54,8 +54,8 @@ def test_command_line_reports_failure(tmp_path, capsys):
 # Size checks
 
 REFUSED = {
-    "kind_unknown": "[pair] kind: unknown device kind 'diode' (one of nfet, pfet, mim)",
-    "kind_not_text": "[pair] kind: unknown device kind 1 (one of nfet, pfet, mim)",
+    "kind_unknown": "[pair] kind: unknown device kind 'diode' (one of nfet, pfet, mim, xhigh_po)",
+    "kind_not_text": "[pair] kind: unknown device kind 1 (one of nfet, pfet, mim, xhigh_po)",
     "width_missing": "[pair] w: width is missing",
     "length_missing": "[pair] l: length is missing",
     "width_text": "[pair] w: width must be a number, not '5.0'",

@@ -1,13 +1,16 @@
 """Row of unit fingers"""
 
 import dataclasses
+import importlib
 import math
 import numbers
 import string
 
 from lufoc import devices, magic
 from lufoc.magic import LayoutError, Rect
-from lufoc.primitives import guard_ring as rings
+
+# The module itself, for its strap rules: the package exports a function of the same name
+rings = importlib.import_module("lufoc.primitives.guard_ring")
 
 DUMMY = "D"
 LETTERS = set(string.ascii_uppercase) - {DUMMY}

@@ -1,0 +1,192 @@
+Signal path (ia_amp) and stage 2 (ia_ota_fd)
+============================================
+
+``ia_amp`` is the signal path of the instrumentation amplifier, without the calibration. Two ``ia_opamp`` cells form stage 1 in the non-inverting instrumentation connection: R_G = 20 kOhm joins their inverting inputs, R_F = 190 kOhm runs from each output to its inverting input, and about 1 pF of cap_mim_m3_1 lies across each R_F. The differential gain of stage 1 is G1 = 1 + 2 R_F / R_G = 20 and its common-mode gain is 1. Stage 2 is ``ia_ota_fd``, a fully differential OTA in the inverting connection with R3 = 20 kOhm from each stage-1 output to an OTA input and R4 = 400 kOhm from that input to the opposite output, so G2 = R4 / R3 = 20 and G = 400.
+
+Every resistor is built from 10 kOhm segments of res_xhigh_po (1.41 um wide, 6.74 um long), one ladder for each stage, so the gains depend on segment counts alone. The extracted ladders give G1 = 19.999 and G2 = 19.998 (``tests/test_resistor_ladder.py``, ngspice on Magic's extraction at tt).
+
+Ports of ia_amp
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - input
+     - differential input, common mode 1.35 V to 1.95 V
+   * - ``outp``, ``outn``
+     - output
+     - differential output, common mode set by ``vocm``, 10 pF to VSS at most on each
+   * - ``out1p``, ``out1n``
+     - output
+     - stage-1 outputs
+   * - ``fbp``, ``fbn``
+     - inout
+     - inverting inputs of stage 1, where the subtraction pair of ``ia_core`` draws its current
+   * - ``sump``, ``sumn``
+     - inout
+     - inputs of stage 2
+   * - ``vocm``
+     - input
+     - output common-mode reference, 1.65 V
+   * - ``ibias_p``, ``ibias_n``, ``ibias_2``
+     - input
+     - 1 uA reference currents of the two op-amps and of stage 2, each sunk into a diode-connected NMOS
+   * - ``vdd``, ``vss``
+     - supply
+     - 3.0 V to 3.6 V
+
+The stage nodes are ports so that ``ia_core`` can reach ``fbp`` and ``fbn`` and a testbench can probe and clamp every node of the signal path after extraction.
+
+Stage 2
+-------
+
+``ia_ota_fd`` is a two-stage Miller OTA. Its feedback factor is R3 / (R3 + R4) = 1/21, so the differential loop crosses over near 150 kHz, well below the second pole that the drivers form with the 10 pF loads (about 3 MHz by hand, from a driver transconductance of about 200 uS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size, each side
+     - Current
+   * - input pair ``in_p``, ``in_n`` (NMOS)
+     - 4 x 4 um / 2 um
+     - 1 uA a side from a 2 uA tail
+   * - loads ``load_p``, ``load_n`` (PMOS) and their cascodes
+     - 4 x 2 um / 4 um, cascodes 4 x 2 um / 1 um
+     - 1 uA, mirrored 2:1 from the reference ``load_r``
+   * - drivers ``drive_p``, ``drive_n`` (PMOS)
+     - 4 x 10 um / 1 um
+     - 10 uA
+   * - sinks ``sink_p``, ``sink_n`` (NMOS)
+     - 10 x 4 um / 8 um
+     - 10 uA from ``ibias``
+   * - Miller capacitors
+     - 22 um square, from each output to its stage node
+     -
+   * - common-mode amplifier ``cm_in``, ``cm_ref`` (NMOS)
+     - 2 x 1 um / 20 um
+     - 0.5 uA a side from a 1 uA tail
+
+The common mode of the outputs is sensed by two resistors of 30 segments (300 kOhm each) with a 10 um square capacitor across each. The common-mode amplifier compares it with ``vocm``, and the current of ``cm_in`` is the reference of the load mirror, so the common-mode loop sets the current of the stage-A loads and with it the level of the stage nodes that drive the outputs. The loop therefore runs through both stages and is compensated by the same Miller capacitors. The pair of the common-mode amplifier is long (20 um), which keeps its transconductance low and the loop's crossover between 0.3 MHz and 0.7 MHz, below the output pole.
+
+No nulling device is needed in series with the Miller capacitors, because the right-half-plane zero of the drivers (about 30 MHz by hand) lies far above both crossovers.
+
+Note that at 3.3 V the common mode of 1.65 V asks for both outputs at their rails once stage 2 saturates. The common-mode loop then loses control, the low output rests on its sink, and the current that R4 brings from the stage-1 output lifts it slightly as the input grows. The differential output therefore falls by 0.6 mV to 0.7 mV from one 1 mV input step to the next at tt, far beyond the linear range, while at 3.0 V and 3.6 V it never falls. The row ``amp_fold`` allows a fall of 1 mV, 0.03 % of the saturated output. Sinks of 15 uA bring the fall to 0.14 mV at 12 uA more supply current (schematic at tt, 1.95 V), which was not taken.
+
+Layout
+------
+
+Both cells are drawn by ``lufoc.assembly`` from the tables of their ``layout.py``. In ``ia_ota_fd`` every matched group is common centroid with dummies at both ends of its rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Primitive
+     - Order
+   * - ``input_pair``
+     - ``common_centroid_pair``
+     - ABAB over BABA
+   * - ``loads``
+     - ``cascode_mirror``, loads and cascodes in the same columns
+     - ABRBA over BARAB, the reference R inside the array
+   * - ``drive``
+     - ``common_centroid_pair``
+     - ABBA
+   * - ``sink``, ``cm_pair``
+     - ``common_centroid_pair``
+     - ABAB over BABA
+   * - ``bias``
+     - ``device_row``
+     - TCITKTICT in two rows (tail, common-mode tail, reference diode, cascode sink)
+   * - ``sense``
+     - ``resistor_ladder``
+     - 15 S, 15 Q over 15 Q, 15 S
+
+``ia_amp`` places the two op-amps turned by 90 degrees in its left column, so that the ports at their top edges face the channel of trunks, and the two ladders, the two feedback capacitors and ``ia_ota_fd`` (turned by 270 degrees) in the right column. The stage-1 ladder is PPPPPPPPPGPPPPPPPPPP over NNNNNNNNNNGNNNNNNNNN, which puts R_G on the centroid of the two R_F. The stage-2 ladder has four rows of 21 segments, with the two segments of each R3 in the middle column and the R4 of the two sides alternating from row to row. Every row of a ladder ends in a dummy segment at each end, tied to VSS.
+
+signoff measures 22,470 um2 for ``ia_ota_fd`` and 89,092 um2 for ``ia_amp`` (239.65 um by 371.14 um).
+
+The layout check (``make check``) judges ``ia_opamp`` and ``ia_ota_fd`` against their ``match.toml``. ``ia_amp`` has none, because its matched transistors lie in the cells it places, and the check judges transistors only, not the segments of a ladder.
+
+Testbench
+---------
+
+The ``amp`` testbench runs the extracted ``ia_amp`` with 10 pF from each output to VSS, 0.75 uA drawn from ``fbp`` and ``fbn`` as the subtraction pair will draw it, and the input split evenly about the common mode. It finds its operating point as the ``opamp`` testbench does, with clamps and guesses on the eight stage nodes, and then prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+   * - ``gain_vv``
+     - v(outp,outn) / v(inp,inn) at 1 Hz
+   * - ``bw1_khz``, ``bw2_khz``
+     - -3 dB frequency of stage 1, v(out1p,out1n) / v(inp,inn), and of stage 2, v(outp,outn) / v(out1p,out1n)
+   * - ``cm_pm_deg``
+     - phase margin of T = H / (1 - H), with H the response of the outputs' common mode to ``vocm``
+   * - ``swing_gain_vv``
+     - secant gain from 0 to +5 mV and from -5 mV to 0 at the input, each printed
+   * - ``linear_error_pct``
+     - departure of the secant gain of each stage-1 output at +5 mV and -5 mV from its AC gain, each printed
+   * - ``fold_mv``, ``sign_errors``
+     - largest fall of the differential output from one level to the next over -12 mV to +12 mV in 1 mV steps, and the levels at which its sign differs from the input's
+   * - ``noise_uv``
+     - input-referred noise from 10 Hz to 10 kHz, for the noise budget of the calibration loop (no row)
+
+The sense network returns the common mode of the outputs to the amplifier whole, so the loop gain follows from the closed-loop response without opening the loop. A second simulation of the schematic with the loop broken at the gate of ``cm_in`` gave 73.1 degrees at tt and 70.0 degrees at ff_cold, against 73.3 and 69.4 degrees from T = H / (1 - H) (input common mode 1.75 V, before the last change of the common-mode amplifier). The low-frequency value of T from H is not meaningful, because a small difference between the gains from ``vocm`` and from the sensed common mode dominates 1 - H there.
+
+The input takes +5 mV, -5 mV and then the sweep from -12 mV to +12 mV in one transient with Gear integration and steps of 1 us at most. Each sweep level is held for 60 us, because stage 2 needs more than 20 us to recover from saturation at ss_hot.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted layouts, at the four corners and the common modes 1.35 V, 1.65 V and 1.95 V (the linear range at 1.95 V only). Each gives the worst value and where it was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - ``amp_gain``
+     - 380 V/V to 420 V/V
+     - 398.7 V/V
+     - ff_hot, 1.95 V
+   * - ``amp_bw1``
+     - 75 kHz or more
+     - 78.6 kHz
+     - ss_hot, 1.95 V
+   * - ``amp_bw2``
+     - 75 kHz or more
+     - 108.2 kHz
+     - ss_hot, 1.35 V
+   * - ``amp_swing``
+     - 380 V/V to 420 V/V
+     - 398.5 V/V
+     - ff_hot, 1.95 V
+   * - ``amp_linear``
+     - 1 % or less
+     - 0.028 %
+     - ff_hot, 1.95 V
+   * - ``amp_fold``
+     - 1 mV or less
+     - 0.70 mV
+     - tt, 1.95 V
+   * - ``amp_sign``
+     - 0
+     - 0
+     -
+   * - ``amp_cm_pm``
+     - 60 degrees or more
+     - 64.0 degrees
+     - ff_cold, 1.95 V
+
+The input noise is 6.8 uV to 9.3 uV over the corners, the two op-amps' noise in quadrature, and the supply current of ``ia_amp`` is 60 uA to 66 uA, of which stage 2 draws about 27 uA.
+
+The smallest margin is the bandwidth of stage 1 at ss_hot, 78.6 kHz in ``ia_amp`` against 83.7 kHz for one op-amp in the ``opamp`` testbench, because the ladder and the stage-2 input load the stage-1 outputs and feedback nodes more than that testbench's resistors do.

@@ -1,0 +1,4 @@
+[cap]
+kind = "mim"
+w = 4.0
+l = 3.0

@@ -1,0 +1,8 @@
+# A net name with a hierarchy separator
+[[group]]
+name = "pair"
+order = "ABBA"
+ring = "ptap"
+dummies = true
+sides.A = {d = "pair.da", g = "ga", s = "vss"}
+sides.B = {d = "db", g = "gb", s = "vss"}

@@ -1,0 +1,4 @@
+# A table left open
+[[group]
+name = "pair"
+order = "ABBA"

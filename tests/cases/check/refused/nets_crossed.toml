@@ -1,0 +1,4 @@
+# One net both switching and quiet
+[nets]
+switching = ["clk"]
+quiet = ["clk", "hold"]

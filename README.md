@@ -23,14 +23,14 @@ Each primitive is a function that takes its sizes as keyword arguments, draws a 
 | --- | --- |
 | `common_centroid_pair` | built: two matched transistors in ABBA or ABAB/BABA order, with dummies, matched rails and a guard ring |
 | `device_row` | built: unit fingers of one size in the order of a pattern, in one or more rows, with rails, dummies if asked and a guard ring |
+| `cascode_mirror` | built: a mirror and its cascode in one pattern, each row a `device_row` with dummies and matched rails, joined on metal 3 |
+| `resistor_ladder` | built: res_xhigh_po segments side by side with a dummy at both ends of each row, each resistor's segments in series in the pattern's order, and a p-tap ring |
 | `guard_ring` | built: a closed p-tap or n-tap ring with tap straps between rows |
 | `mim_capacitor` | built: one cap_mim_m3_1 with both plates on metal 2 |
-| cascode mirror | planned |
 | unit-current array | planned |
-| res_xhigh_po ladder with dummies | planned |
 | MIM pair | planned |
 
-`lufoc.assembly` places the groups of a cell in two columns either side of a channel of metal-3 trunks, one trunk for each net that joins two groups or leaves the cell, and labels the cell's ports on the trunks. A cell's `layout.py` holds only its tables: the groups of its schematic's devices, the order of the two columns, the order of the trunks and the ports.
+`lufoc.assembly` places the groups of a cell in two columns either side of a channel of metal-3 trunks, one trunk for each net that joins two groups or leaves the cell, and runs the trunk of each port to the cell's top edge, where the port is labelled. A cell's `layout.py` holds only its tables: the groups of its schematic's devices, the order of the two columns, the order of the trunks and the ports. A group is a pair, a row, a cascode mirror, a ladder of resistor segments (named `PREFIX_1` to `PREFIX_k` in the schematic, in series order), a capacitor, or another cell of the project, which is placed turned so that its ports face the channel.
 
 ## Drawing your own cell
 
@@ -84,6 +84,10 @@ signoff sim signoff/lufoc.toml opamp --corner ss_hot
 signoff sim signoff/lufoc.toml offset --schematic --samples 40
 ```
 
-The `opamp` testbench measures the op-amp's loops, noise and linear range at every corner, and the `offset` testbench, its gain-of-20 loop alone, serves the mismatch samples.
+The `opamp` testbench measures the op-amp's loops, noise and linear range at every corner, and the `offset` testbench, its gain-of-20 loop alone, serves the mismatch samples. The `amp` testbench runs the signal path `ia_amp` with 10 pF on each output: gain, the bandwidth of each stage, the linear range and swing at +-5 mV, the response from -12 mV to +12 mV, and the common-mode loop of stage 2.
+
+## Layout check
+
+`make check` (part of `make`) runs `python -m lufoc.check` on every cell that has a `cells/NAME/match.toml`. The check reads the cell's GDS alone: Magic extracts its devices with their positions and nets, and KLayout reads its tap, well and metal layers. It fails a matched group whose sides' centroids lie more than 1 % of the group's extent apart, whose rows are not symmetric as its declared order asks (ABBA: each row reads the same backwards; ABAB/BABA: a half turn maps the group onto itself), whose rows lack a dummy at either end, or that no closed tap ring of the declared kind surrounds. It also holds devices declared in deep n-well and keeps declared switching nets clear of quiet ones. You write `match.toml` from the schematic, in the format that `doc/layout_check.rst` describes. The fault `mirror_side_by_side` in `signoff/lufoc.toml` draws the load mirror of `ia_ota_fd` side by side and must fail the check.
 
 `signoff/crossings.toml` holds the corners that cross the specification's four. It is run by hand, not in CI, for example `signoff sim signoff/crossings.toml opamp --corner ss_cold`.
