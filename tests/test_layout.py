@@ -409,3 +409,22 @@ def test_script_features_build_clean(tools, tmp_path, devices_folder):
     assert "transform -1 0 0 0 1 0" in text
     assert "transform -1 0 800 0 -1 0" in text
     assert (tmp_path / f"{ring.cell}.mag").is_file()
+
+
+# Column pitch
+
+def test_row_takes_a_larger_pitch_when_asked(tools, devices_folder):
+    own = device_row(cache=devices_folder, **ROWS["small_row"])
+    wider = device_row(cache=devices_folder, **ROWS["small_row"], pitch=own.info["pitch"] + 1.0)
+    assert wider.info["pitch"] == pytest.approx(own.info["pitch"] + 1.0)
+
+
+def test_row_keeps_its_own_pitch_when_a_smaller_one_is_asked(tools, devices_folder):
+    own = device_row(cache=devices_folder, **ROWS["small_row"])
+    assert device_row(cache=devices_folder, **ROWS["small_row"], pitch=0.5).info["pitch"] == own.info["pitch"]
+
+
+@pytest.mark.parametrize("pitch", [-0.005, 1.002, float("inf"), "2"])
+def test_bad_pitch_is_refused_by_name(pitch, tmp_path):
+    with pytest.raises(LayoutError, match="pitch: "):
+        device_row(cache=tmp_path, **ROWS["small_row"], pitch=pitch)

@@ -138,11 +138,14 @@ def crossed_pairs(row, table, pairs, ring_net, rails):
 def draw(name, values, ring_kind, cache):
     shared = dict(device=values["device"], pattern=values["pattern"], ring_net=values["ring_net"], dummies=True,
                   pairs=values["pairs"], rail_width=values["rail_width"])
-    rows = {
-        "mirror": device_row(cache, **shared, w=values["w"], l=values["l"], nets=values["nets"]),
-        "cascode": device_row(cache, **shared, w=values["cascode_w"], l=values["cascode_l"],
-                              nets=values["cascode_nets"]),
-    }
+    sizes = {"mirror": dict(w=values["w"], l=values["l"], nets=values["nets"]),
+             "cascode": dict(w=values["cascode_w"], l=values["cascode_l"], nets=values["cascode_nets"])}
+    rows = {key: device_row(cache, **shared, **size) for key, size in sizes.items()}
+
+    # Draw both rows at the larger pitch, so that each cascode stands in its mirror unit's column
+    pitch = max(row.info["pitch"] for row in rows.values())
+    rows = {key: row if row.info["pitch"] == pitch else device_row(cache, **shared, **sizes[key], pitch=pitch)
+            for key, row in rows.items()}
     tables = {"mirror": values["nets"], "cascode": values["cascode_nets"]}
     ring_net = values["ring_net"]
     cell = magic.Cell(name)

@@ -34,7 +34,7 @@ VIA2_PAD = magic.VIA2_PAD
 REQUIRED = ("device", "w", "l", "pattern", "nets", "ring_net", "dummies")
 
 # Rails are as wide as a via2 pad, so that a crossing or the cell above may land on them
-OPTIONAL = {"pairs": (), "rail_width": VIA2_PAD}
+OPTIONAL = {"pairs": (), "rail_width": VIA2_PAD, "pitch": 0.0}
 
 
 class RowError(LayoutError):
@@ -107,6 +107,13 @@ def check_rail(width):
     return float(width)
 
 
+def check_pitch(pitch):
+    if (isinstance(pitch, bool) or not isinstance(pitch, numbers.Real) or not pitch >= 0
+            or pitch == float("inf") or not magic.on_grid(pitch)):
+        raise RowError(f"pitch: {pitch!r} must be a column pitch of 0 um or more, on the 0.005 um grid")
+    return float(pitch)
+
+
 def by_name(name, check, *values):
     """check(*values), with the parameter's name put in front of any refusal."""
     try:
@@ -147,6 +154,10 @@ def checked(parameters):
     checked_values = dict(device=transistor.kind, w=transistor.w, l=transistor.l, pattern=values["pattern"],
                           nets=nets, ring_net=values["ring_net"], dummies=values["dummies"],
                           pairs=check_pairs(values["pairs"], nets), rail_width=check_rail(values["rail_width"]))
+
+    # A row whose columns must line up with another's takes the larger pitch; 0 keeps its own
+    if check_pitch(values["pitch"]):
+        checked_values["pitch"] = check_pitch(values["pitch"])
     return checked_values, transistor, rows
 
 
@@ -233,8 +244,9 @@ def device_row(cache=None, **parameters):
     table gives for it, D is an extra dummy, and a slash starts the next row
     down. With dummies, every row also gets one at each end. For each pair of
     letters in pairs, the rails of the two sides lie at equal distance from
-    the devices, taken over the group. Every parameter but pairs and
-    rail_width must be given.
+    the devices, taken over the group. pitch, if given, is the least pitch of
+    the columns, for a row that must line up with another. Every parameter
+    but pairs, rail_width and pitch must be given.
     """
     values, transistor, rows = checked(parameters)
     return build("row", values, transistor, rows, cache)
@@ -313,7 +325,7 @@ class Drawer:
         self.pitch = magic.snap_up(max(
             self.unit.diffusion.width + devices.DIFF_SPACING,
             source.x1 - drain.x0 + (VIA_PAD - self.stub) + METAL_SPACING,
-            gate.width + devices.POLY_SPACING))
+            gate.width + devices.POLY_SPACING, self.values.get("pitch", 0.0)))
         columns = len(self.order[0])
         extra = 0.0
         if self.crossing:
