@@ -81,10 +81,11 @@ op
 
 * power up from 0 V where the point searched from the guesses lies outside the rails
 * Every later analysis then finds its point in the same way, from the same circuit.
+* Steps of 0.1 us, because ia_amp at sf_hot stops with a timestep too small at 1 us.
 if railed gt 0
   echo "{{ label }}: the point from the guesses lies outside the rails; powering up from 0 V"
   option method=gear
-  optran 0 0 0 1u 300u 100u
+  optran 0 0 0 0.1u 300u 100u
   op
 {{- railed(checks) | indent(2) }}
 end

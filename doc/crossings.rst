@@ -103,3 +103,72 @@ Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --
      - 169.7
 
 The two cases that this table listed for the first op-amp are closed. At ss_cold the follower's margin was 58.0 to 59.4 degrees, with its crossover at about 6 MHz, where the pole of R_F with the input capacitance cost most. The capacitor across R_F cancels that pole, and the margin there is now 88.9 degrees. At sf_cold and 1.35 V the testbench found no operating point, because its guesses for the inner nets were taken from other corners. It now searches from guesses for the outputs and feedback nodes only, with each of those nodes clamped to its rails, and finds the point at every crossing. The gain at sf_hot, 83.7 dB, is the smallest margin of the table.
+
+ia_amp
+------
+
+Run with ``signoff sim signoff/crossings.toml amp --corner NAME --at vcm=1.35,1.65,1.95 -j 1`` on the extracted layouts of commit 8484eb8, and at sf_hot and 1.95 V again with the power-up of the working tree that followed (steps of 0.1 us, see below). Each value is the worst over the common modes that gave figures. Every row is met at every crossing that gave figures, and the fall of the saturated output (``amp_fold``) is 0 at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain (V/V)
+     - bw1 (kHz)
+     - bw2 (kHz)
+     - swing gain (V/V)
+     - cm_pm (degrees)
+     - noise (uV)
+   * - ss_cold (1.35 V and 1.65 V)
+     - 399.6
+     - 137.7
+     - 184.5
+     - 399.6
+     - 69.3
+     - 6.97
+   * - sf_hot
+     - 398.6
+     - 85.1
+     - 122.3
+     - 398.4
+     - 69.1
+     - 9.43
+   * - sf_cold
+     - 399.6
+     - 143.4
+     - 187.9
+     - 399.6
+     - 65.9
+     - 7.00
+   * - fs_hot
+     - 399.2
+     - 83.7
+     - 120.4
+     - 399.1
+     - 72.2
+     - 9.43
+   * - fs_cold
+     - 399.7
+     - 140.7
+     - 183.8
+     - 399.6
+     - 69.0
+     - 7.01
+   * - ss_low_passives
+     - 398.9
+     - 88.2
+     - 135.5
+     - 398.8
+     - 70.5
+     - 9.42
+   * - ff_high_passives
+     - 399.7
+     - 128.3
+     - 167.4
+     - 399.7
+     - 67.6
+     - 7.01
+
+At sf_hot and 1.95 V the search from the guesses settled with the stage-1 outputs and feedback nodes against the clamps, and the power-up with steps of 1 us stopped with a timestep too small. With steps of 0.1 us the power-up reaches the point and every row is met there (the table's row). The testbenches now power up with 0.1 us steps.
+
+At ss_cold and 1.95 V the case is still open. ngspice finds the point inside the rails by gmin stepping, but on the way it reports an overflow in the body of one res_xhigh_po segment ("out of range for ^"), and signoff discards a run in which ngspice reported an error. The figures that the run printed meet every row (gain 399.6 V/V, common-mode margin 68.9 degrees, no fall of the output).

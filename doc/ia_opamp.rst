@@ -70,7 +70,7 @@ The table gives the worst value over the eleven corners of the specification and
 Layout
 ------
 
-The cell is drawn from the tables of ``cells/ia_opamp/layout.py`` by ``lufoc.assembly``. Each group of devices is a cell of its own with its guard ring, and the groups stand in two columns either side of a channel of metal-3 trunks, one for each of the 19 nets that join two groups or leave the cell. The right column is mirrored, so that every group's rails end at the channel. Where a stub from the right column would cross one from the left, its net gets a second trunk at the far side of the channel, joined to the first by a metal-2 jumper. The cell is 183.82 um by 103.11 um, and signoff measures 18,984 um2 from its GDS (commit 4f748a3). The first layout of this assembly measured 14,380 um2 (commit 184f75e), and the input pair, eight times larger for noise, accounts for most of the growth.
+The cell is drawn from the tables of ``cells/ia_opamp/layout.py`` by ``lufoc.assembly``. Each group of devices is a cell of its own with its guard ring, and the groups stand in two columns either side of a channel of metal-3 trunks, one for each of the 19 nets that join two groups or leave the cell. The right column is mirrored, so that every group's rails end at the channel. Where a stub from the right column would cross one from the left, its net gets a second trunk at the far side of the channel, joined to the first by a metal-2 jumper. The cell is 183.82 um by 103.11 um, and signoff measures 18,984 um2 from its GDS (commit 4f748a3). The first layout of this assembly measured 14,380 um2 (commit 184f75e), and the input pair, eight times larger for noise, accounts for most of the growth. The trunks of the ports now run to the cell's top edge, where ``ia_amp`` joins them, which makes the cell 104.11 um high and 19,168 um2 in signoff (commit 8484eb8).
 
 .. list-table::
    :header-rows: 1
