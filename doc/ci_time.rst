@@ -15,8 +15,8 @@ CI runs ``.ci/run`` on a fresh clone with an empty home folder, on two cores, an
      - 11 min 28 s (967 tests, the ``amp`` testbench tests included)
      - 10 min with the faults
    * - layouts, netlists and ``make check`` of ``ia_opamp`` and ``ia_ota_fd``
-     - about 30 s
-     - about 30 s
+     - about 30 s, from the build log
+     - not timed apart, part of ``make``
      - 3 min
    * - drc, lvs and pex of the three cells
      - 43 s, 17 s and 16 s
