@@ -2,8 +2,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export OMP_NUM_THREADS := 1
 
-CELLS := ia_opamp ia_ota_fd ia_amp
-BENCHES := opamp offset amp
+CELLS := ia_opamp ia_ota_fd ia_amp trim_dac
+BENCHES := opamp offset amp dac
 LIBRARY := $(wildcard lufoc/*.py lufoc/primitives/*.py)
 RENDERING := lufoc/netlist.py lufoc/devices.py lufoc/kit.py
 

@@ -14,6 +14,7 @@ from lufoc.primitives import common_centroid_pair, device_row
 from lufoc.primitives.cascode_mirror import cascode_mirror
 from lufoc.primitives.mim_capacitor import mim_capacitor
 from lufoc.primitives.resistor_ladder import resistor_ladder
+from lufoc.primitives.unit_current_array import unit_current_array
 
 KIT_PREFIX = "sky130_fd_pr__"
 LADDER_KIND = "xhigh_po"
@@ -180,9 +181,14 @@ def members(name, spec, parts):
         return [spec["cell"]]
     if "mirror" in spec:
         return list(spec["mirror"].values()) + list(spec.get("cascode", {}).values())
+    if "array" in spec:
+        tables = [spec["array"], spec.get("cascode", {})]
+        if not all(isinstance(table, dict) for table in tables):
+            raise LayoutError(f"group {name}: an array's array and cascode tables map unit letters to devices")
+        return [member for table in tables for member in table.values()]
     if "ladder" in spec:
         return [segment for prefix in spec["ladder"].values() for segment in segments(name, prefix, parts)]
-    raise LayoutError(f"group {name}: a group is a pair, row, mirror, capacitor, cell or ladder, "
+    raise LayoutError(f"group {name}: a group is a pair, row, mirror, array, capacitor, cell or ladder, "
                      f"not {', '.join(spec)}")
 
 
@@ -239,6 +245,8 @@ def draw_group(name, spec, parts, cache):
         return draw_ladder(name, spec, parts, cache)
     if "mirror" in spec:
         return draw_mirror(name, spec, parts, cache)
+    if "array" in spec:
+        return draw_array(name, spec, parts, cache)
 
     members = spec["pair"] if "pair" in spec else list(spec["row"].values())
     for member in members:
@@ -275,11 +283,11 @@ def draw_group(name, spec, parts, cache):
                       dummies=spec["dummies"], pairs=spec.get("pairs", ()))
 
 
-def unit_size(name, members, parts):
+def unit_size(name, members, parts, what="mirror"):
     """The one kind and unit size of a set of transistors, with their body checked."""
     for member in members:
         if parts[member].kind not in devices.TRANSISTORS:
-            raise LayoutError(f"group {name}: {member} is a {parts[member].kind}, and a mirror draws transistors")
+            raise LayoutError(f"group {name}: {member} is a {parts[member].kind}, and a {what} draws transistors")
     sizes = {(parts[member].kind, parts[member].w, parts[member].l) for member in members}
     if len(sizes) != 1:
         raise LayoutError(f"group {name}: {', '.join(members)} differ in kind or unit size")
@@ -310,6 +318,34 @@ def draw_mirror(name, spec, parts, cache):
     return cascode_mirror(cache=cache, device=kind, w=w, l=l, cascode_w=cascode_w, cascode_l=cascode_l,
                           pattern=pattern, nets=nets, cascode_nets=cascode_nets, ring_net=devices.KINDS[kind].body,
                           pairs=spec.get("pairs", ()))
+
+
+def draw_array(name, spec, parts, cache):
+    sources, cascode = spec["array"], spec.get("cascode")
+    if not cascode or set(cascode) != set(sources):
+        raise LayoutError(f"group {name}: an array needs a cascode for each of its letters {', '.join(sources)}")
+    if "rows" not in spec:
+        raise LayoutError(f"group {name}: an array needs rows, its number of active rows")
+    kind, w, l = unit_size(name, list(sources.values()), parts, "unit array")
+    cascode_kind, cascode_w, cascode_l = unit_size(name, list(cascode.values()), parts, "unit array")
+    if cascode_kind != kind:
+        raise LayoutError(f"group {name}: the units are {kind} and their cascodes {cascode_kind}")
+
+    # Each letter takes its unit count from the schematic's m, and its cascode must have as many
+    units = {}
+    for letter, member in sources.items():
+        units[letter] = parts[member].units
+        if parts[cascode[letter]].units != units[letter]:
+            raise LayoutError(f"group {name}: cascode {cascode[letter]} has {parts[cascode[letter]].units} units "
+                              f"and {member} ({letter}) {units[letter]}")
+    nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in sources.items()}
+    cascode_nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in cascode.items()}
+    try:
+        return unit_current_array(cache=cache, device=kind, w=w, l=l, cascode_w=cascode_w, cascode_l=cascode_l,
+                                  units=units, rows=spec["rows"], nets=nets, cascode_nets=cascode_nets,
+                                  ring_net=devices.KINDS[kind].body)
+    except LayoutError as error:
+        raise LayoutError(f"group {name}: {error}") from None
 
 
 def draw_capacitor(name, member, part, cache):

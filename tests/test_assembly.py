@@ -326,8 +326,8 @@ def test_mirror_group_of_two_kinds_is_refused():
 
 def test_group_of_no_known_type_is_refused():
     parts = assembly.read_devices(SCHEMATIC, SIZES)
-    with pytest.raises(LayoutError, match="group odd: a group is a pair, row, mirror, capacitor, cell or ladder, not array"):
-        assembly.draw_groups({"odd": {"array": ["in_p", "in_n"]}}, parts, "unused")
+    with pytest.raises(LayoutError, match="group odd: a group is a pair, row, mirror, array, capacitor, cell or ladder, not bank"):
+        assembly.draw_groups({"odd": {"bank": ["in_p", "in_n"]}}, parts, "unused")
 
 
 # Spacing of the groups in a column
@@ -949,3 +949,38 @@ def test_child_ports_lie_on_its_top_edge(amp):
     assert list(child.ports) == list(LAYOUT["ports"])
     for net, (port,) in child.ports.items():
         assert (port.layer, port.rect.y1) == ("met3", child.bbox.y1), net
+
+
+# Thick-oxide marker between two p-tap groups of a column
+
+HVI = (75, 20)
+HVI_SPACING = 0.7         # hvi.2a
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "two p-tap groups lie 0.6 um apart in a column, and the corners of their rings' HVI leave a notch of "
+    "0.03 um between the two HVI layers, which KLayout's sky130 deck fails as hvi.2a; Magic's DRC does not "
+    "report it. Seen in trim_dac with its switches below its NMOS inverters, whose column now alternates "
+    "p-tap and n-tap groups"))
+def test_two_nmos_rows_of_a_column_keep_their_hvi_apart_or_merged(tools, devices_folder, tmp_path, say):
+    import klayout.db as db
+
+    from lufoc.primitives import device_row
+
+    letters = "ABCEFGHIJKLM"
+    rows = {name: device_row(cache=devices_folder, device="nfet", w=1.0, l=0.5, pattern="ABCEFG/HIJKLM",
+                             nets={letter: {"d": f"{name}_{letter}", "g": f"g_{letter}", "s": "vss"}
+                                   for letter in letters}, ring_net="vss", dummies=False)
+            for name in ("upper", "lower")}
+    cell = assembly.assemble("hvi_stack", rows, left=[], right=["upper", "lower"],
+                             trunks=["vss"] + [f"g_{letter}" for letter in letters],
+                             ports={"vss": ("inout", "ground")})
+    say(f"building two NMOS rows in one column in {tmp_path}")
+    built = magic.run(cell, tmp_path)
+
+    # Measure the spacing of the merged HVI layer
+    layout = db.Layout()
+    layout.read(str(built.gds))
+    marker = db.Region(layout.cell(cell.cell).begin_shapes_rec(layout.layer(*HVI))).merged()
+    close = marker.space_check(round(HVI_SPACING / layout.dbu))
+    assert close.is_empty(), [edge.to_dtype(layout.dbu) for edge in list(close.each())[:2]]

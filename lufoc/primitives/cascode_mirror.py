@@ -8,7 +8,7 @@ from lufoc.primitives.device_row import (CROSS_REACH, CROSS_STEP, CROSS_WIDTH, L
                                          VIA2_PAD, Placed, RowError, checked, device_row, filled, split_pattern)
 
 REQUIRED = ("device", "w", "l", "cascode_w", "cascode_l", "pattern", "nets", "cascode_nets", "ring_net")
-OPTIONAL = {"pairs": (), "rail_width": VIA2_PAD}
+OPTIONAL = {"pairs": (), "rail_width": VIA2_PAD, "flip": True}
 
 MirrorError = RowError
 
@@ -63,7 +63,7 @@ def checked_mirror(parameters):
 
     # Check the mirror row
     shared = dict(device=values["device"], pattern=values["pattern"], ring_net=values["ring_net"], dummies=True,
-                  pairs=values["pairs"], rail_width=values["rail_width"])
+                  pairs=values["pairs"], rail_width=values["rail_width"], flip=values["flip"])
     mirror, transistor, _ = checked(dict(shared, w=values["w"], l=values["l"], nets=values["nets"]))
 
     # Check the cascode row against the mirror's units
@@ -82,10 +82,15 @@ def checked_mirror(parameters):
             raise MirrorError(f"cascode_nets: the cascode source of {letter} is {source}, not its mirror drain "
                               f"{drain}")
 
-    return dict(device=transistor.kind, w=transistor.w, l=transistor.l, cascode_w=cascode_transistor.w,
-                cascode_l=cascode_transistor.l, pattern=mirror["pattern"], nets=tidy(mirror["nets"]),
-                cascode_nets=tidy(cascode["nets"]), ring_net=mirror["ring_net"], pairs=mirror["pairs"],
-                rail_width=mirror["rail_width"]), transistor.ring
+    checked_values = dict(device=transistor.kind, w=transistor.w, l=transistor.l, cascode_w=cascode_transistor.w,
+                          cascode_l=cascode_transistor.l, pattern=mirror["pattern"], nets=tidy(mirror["nets"]),
+                          cascode_nets=tidy(cascode["nets"]), ring_net=mirror["ring_net"], pairs=mirror["pairs"],
+                          rail_width=mirror["rail_width"])
+
+    # Name upright rows only, so that every mirror drawn before the option keeps its name
+    if not mirror.get("flip", True):
+        checked_values["flip"] = False
+    return checked_values, transistor.ring
 
 
 def cascode_mirror(cache=None, **parameters):
@@ -95,7 +100,8 @@ def cascode_mirror(cache=None, **parameters):
     its kind. Each unit's cascode has the same letter as its mirror unit, and
     its source must be that unit's drain. The nets of both rows are joined on
     metal 3 beside the rows, and every net ends on metal 2 at the cell's right
-    edge. Every parameter but pairs and rail_width must be given.
+    edge. flip is passed to both rows (see device_row). Every parameter but
+    pairs, rail_width and flip must be given.
     """
     values, ring_kind = checked_mirror(parameters)
     count = sum(1 for letter in values["pattern"] if letter in LETTERS)
@@ -137,7 +143,7 @@ def crossed_pairs(row, table, pairs, ring_net, rails):
 
 def draw(name, values, ring_kind, cache):
     shared = dict(device=values["device"], pattern=values["pattern"], ring_net=values["ring_net"], dummies=True,
-                  pairs=values["pairs"], rail_width=values["rail_width"])
+                  pairs=values["pairs"], rail_width=values["rail_width"], flip=values.get("flip", True))
     sizes = {"mirror": dict(w=values["w"], l=values["l"], nets=values["nets"]),
              "cascode": dict(w=values["cascode_w"], l=values["cascode_l"], nets=values["cascode_nets"])}
     rows = {key: device_row(cache, **shared, **size) for key, size in sizes.items()}

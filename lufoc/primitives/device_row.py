@@ -34,7 +34,7 @@ VIA2_PAD = magic.VIA2_PAD
 REQUIRED = ("device", "w", "l", "pattern", "nets", "ring_net", "dummies")
 
 # Rails are as wide as a via2 pad, so that a crossing or the cell above may land on them
-OPTIONAL = {"pairs": (), "rail_width": VIA2_PAD, "pitch": 0.0}
+OPTIONAL = {"pairs": (), "rail_width": VIA2_PAD, "pitch": 0.0, "flip": True}
 
 
 class RowError(LayoutError):
@@ -158,6 +158,10 @@ def checked(parameters):
     # A row whose columns must line up with another's takes the larger pitch; 0 keeps its own
     if check_pitch(values["pitch"]):
         checked_values["pitch"] = check_pitch(values["pitch"])
+    if not isinstance(values["flip"], bool):
+        raise RowError(f"flip: {values['flip']!r} must be true or false")
+    if not values["flip"]:
+        checked_values["flip"] = False
     return checked_values, transistor, rows
 
 
@@ -245,8 +249,11 @@ def device_row(cache=None, **parameters):
     down. With dummies, every row also gets one at each end. For each pair of
     letters in pairs, the rails of the two sides lie at equal distance from
     the devices, taken over the group. pitch, if given, is the least pitch of
-    the columns, for a row that must line up with another. Every parameter
-    but pairs, rail_width and pitch must be given.
+    the columns, for a row that must line up with another. Every second row
+    is flipped to face the row below across their gate rails, which leaves
+    two row pitches; flip=False keeps every row upright at one pitch, for a
+    group that a half turn must map onto itself with an odd number of rows.
+    Every parameter but pairs, rail_width, pitch and flip must be given.
     """
     values, transistor, rows = checked(parameters)
     return build("row", values, transistor, rows, cache)
@@ -341,8 +348,9 @@ class Drawer:
         return [magic.transform(self.unit.bbox, 0, 0, self.orientation(index)) for index in range(len(self.order))]
 
     def orientation(self, index):
-        # Every second row is flipped, so that two rows face each other across their gate rails
-        return "FS" if len(self.order) > 1 and index % 2 else "N"
+        # Flip every second row, so that two rows face each other across their gate rails
+        flipped = self.values.get("flip", True) and len(self.order) > 1 and index % 2
+        return "FS" if flipped else "N"
 
     def stack_rows(self):
         pitch = self.rail_pitch

@@ -27,10 +27,10 @@ Each primitive is a function that takes its sizes as keyword arguments, draws a 
 | `resistor_ladder` | built: res_xhigh_po segments side by side with a dummy at both ends of each row, each resistor's segments in series in the pattern's order, and a p-tap ring |
 | `guard_ring` | built: a closed p-tap or n-tap ring with tap straps between rows |
 | `mim_capacitor` | built: one cap_mim_m3_1 with both plates on metal 2 |
-| unit-current array | planned |
+| `unit_current_array` | built: unit current sources and their cascodes in one half-turn symmetric `cascode_mirror` array, each letter's units in parallel, inside a ring of dummies |
 | MIM pair | planned |
 
-`lufoc.assembly` places the groups of a cell in two columns either side of a channel of metal-3 trunks, one trunk for each net that joins two groups or leaves the cell, and runs the trunk of each port to the cell's top edge, where the port is labelled. A cell's `layout.py` holds only its tables: the groups of its schematic's devices, the order of the two columns, the order of the trunks and the ports. A group is a pair, a row, a cascode mirror, a ladder of resistor segments (named `PREFIX_1` to `PREFIX_k` in the schematic, in series order), a capacitor, or another cell of the project, which is placed turned so that its ports face the channel.
+`lufoc.assembly` places the groups of a cell in two columns either side of a channel of metal-3 trunks, one trunk for each net that joins two groups or leaves the cell, and runs the trunk of each port to the cell's top edge, where the port is labelled. A cell's `layout.py` holds only its tables: the groups of its schematic's devices, the order of the two columns, the order of the trunks and the ports. A group is a pair, a row, a cascode mirror, a unit-current array (its letters' unit counts are the schematic's `m`), a ladder of resistor segments (named `PREFIX_1` to `PREFIX_k` in the schematic, in series order), a capacitor, or another cell of the project, which is placed turned so that its ports face the channel.
 
 ## Drawing your own cell
 
@@ -84,10 +84,10 @@ signoff sim signoff/lufoc.toml opamp --corner ss_hot
 signoff sim signoff/lufoc.toml offset --schematic --samples 40
 ```
 
-The `opamp` testbench measures the op-amp's loops, noise and linear range at every corner, and the `offset` testbench, its gain-of-20 loop alone, serves the mismatch samples. The `amp` testbench runs the signal path `ia_amp` with 10 pF on each output: gain, the bandwidth of each stage, the linear range and swing at +-5 mV, the response from -12 mV to +12 mV, and the common-mode loop of stage 2.
+The `opamp` testbench measures the op-amp's loops, noise and linear range at every corner, and the `offset` testbench, its gain-of-20 loop alone, serves the mismatch samples. The `amp` testbench runs the signal path `ia_amp` with 10 pF on each output: gain, the bandwidth of each stage, the linear range and swing at +-5 mV, the response from -12 mV to +12 mV, and the common-mode loop of stage 2. The `dac` testbench runs the trim DAC `trim_dac` through all 64 codes with its output held at 1.3 V, and `benches/dac.py` turns the currents into the DNL, the smallest step, the pedestal and full-scale currents and the settling time after a code step (see `doc/trim_dac.rst`).
 
 ## Layout check
 
-`make check` (part of `make`) runs `python -m lufoc.check` on every cell that has a `cells/NAME/match.toml`. The check reads the cell's GDS alone: Magic extracts its devices with their positions and nets, and KLayout reads its tap, well and metal layers. It fails a matched group whose sides' centroids lie more than 1 % of the group's extent apart, whose rows are not symmetric as its declared order asks (ABBA: each row reads the same backwards; ABAB/BABA: a half turn maps the group onto itself), whose rows lack a dummy at either end, or that no closed tap ring of the declared kind surrounds. It also holds devices declared in deep n-well and keeps declared switching nets clear of quiet ones. You write `match.toml` from the schematic, in the format that `doc/layout_check.rst` describes. The fault `mirror_side_by_side` in `signoff/lufoc.toml` draws the load mirror of `ia_ota_fd` side by side and must fail the check.
+`make check` (part of `make`) runs `python -m lufoc.check` on every cell that has a `cells/NAME/match.toml`. The check reads the cell's GDS alone: Magic extracts its devices with their positions and nets, and KLayout reads its tap, well and metal layers. It fails a matched group whose sides' centroids lie more than 1 % of the group's extent apart, whose rows are not symmetric as its declared order asks (ABBA: each row reads the same backwards; ABAB/BABA: a half turn maps the group onto itself), whose rows lack a dummy at either end, or that no closed tap ring of the declared kind surrounds. It also holds devices declared in deep n-well and keeps declared switching nets clear of quiet ones. You write `match.toml` from the schematic, in the format that `doc/layout_check.rst` describes. The fault `mirror_side_by_side` in `signoff/lufoc.toml` draws the load mirror of `ia_ota_fd` side by side and must fail the check. The fault `dac_unit_doubled` gives bit 0 of `trim_dac` twice its unit width and must fail the row `dnl`.
 
 `signoff/crossings.toml` holds the corners that cross the specification's four. It is run by hand, not in CI, for example `signoff sim signoff/crossings.toml opamp --corner ss_cold`.
