@@ -172,3 +172,62 @@ Run with ``signoff sim signoff/crossings.toml amp --corner NAME --at vcm=1.35,1.
 At sf_hot and 1.95 V the search from the guesses settled with the stage-1 outputs and feedback nodes against the clamps, and the power-up with steps of 1 us stopped with a timestep too small. With steps of 0.1 us the power-up reaches the point and every row is met there (the table's row). The testbenches now power up with 0.1 us steps.
 
 At ss_cold and 1.95 V the case is still open. ngspice finds the point inside the rails by gmin stepping, but on the way it reports an overflow in the body of one res_xhigh_po segment ("out of range for ^"), and signoff discards a run in which ngspice reported an error. The figures that the run printed meet every row (gain 399.6 V/V, common-mode margin 68.9 degrees, no fall of the output).
+
+trim_dac
+--------
+
+Run with ``signoff sim signoff/crossings.toml dac --corner NAME`` on the extracted layout of commit 0a039e1. Every row of the ``dac`` testbench is met at every crossing, and no run reports gmin stepping or a singular matrix. The DNL is the locked row's figure, which the crossings configuration does not include, and is given here as printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - least step (LSB)
+     - pedestal (uA)
+     - full scale (uA)
+     - settling (ns)
+   * - ss_cold
+     - 0.00002
+     - 1.000
+     - 4.022
+     - 11.941
+     - 3701
+   * - sf_hot
+     - 0.00002
+     - 1.000
+     - 4.034
+     - 11.979
+     - 4257
+   * - sf_cold
+     - 0.00001
+     - 1.000
+     - 4.044
+     - 12.006
+     - 3669
+   * - fs_hot
+     - 0.00002
+     - 1.000
+     - 4.033
+     - 11.974
+     - 4083
+   * - fs_cold
+     - 0.00001
+     - 1.000
+     - 4.043
+     - 12.001
+     - 3370
+   * - ss_low_passives
+     - 0.00005
+     - 1.000
+     - 4.031
+     - 11.967
+     - 4450
+   * - ff_high_passives
+     - 0.00001
+     - 1.000
+     - 4.046
+     - 12.012
+     - 3552
+
+The DAC holds no resistor, so the study with linear resistors that carry the temperature coefficients does not apply to it. The low and high passives change only the MIM capacitor and the wiring. The DC figures at ss_low_passives and ff_high_passives equal those of ss_hot and ff_cold, and the settling times differ from them by 1 % and 5 %.

@@ -34,7 +34,7 @@ First review
      - At trim code 0 only leakage feeds MREF, the subtraction pair is almost off, and +1.5 mV stays uncorrected while VALID still rises.
      - medium
      - The DAC adds its code current to a 4 uA pedestal, so that I0 is 0.25 uA at code 0.
-     - Locked row ``range_trim`` at codes 0 and 63. It comes with ``trim_dac`` and ``ia_core``.
+     - Row ``dac_pedestal`` holds the pedestal of ``trim_dac`` within 10 % at every corner (4.03 uA to 4.05 uA after extraction). The locked row ``range_trim`` at codes 0 and 63 comes with ``ia_core``.
    * - 5
      - The sequencer had no power-up state. It could wake in calibrate and null the gain steps, or in hold with VALID high. Phase lengths measured in time also read 39.9998 cycles against 40.
      - medium
@@ -84,7 +84,7 @@ These cases were found by reading the plan, without simulation. S1 can be shown 
 Found in design
 ---------------
 
-These cases came up while ``ia_opamp`` and ``ia_ota_fd`` were designed. They are not findings of either review.
+These cases came up while ``ia_opamp``, ``ia_ota_fd`` and ``trim_dac`` were designed. They are not findings of any review. The figures of D4 to D9 are from ngspice runs of ``trim_dac`` at the four corners, on its schematic unless the row says otherwise (see Trim DAC).
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +110,36 @@ These cases came up while ``ia_opamp`` and ``ia_ota_fd`` were designed. They are
      - low
      - The response is held as the largest fall from one 1 mV step to the next, at most 1 mV (0.03 % of the saturated output), and the sign at every level. Sinks of 15 uA would bring the fall to 0.14 mV for 12 uA more supply current.
      - Rows ``amp_fold`` (0.70 mV at tt, 1.95 V; 0 at the other corners) and ``amp_sign`` (no level of the wrong sign).
+   * - D4
+     - A cascode of 2 um in the DAC's units carries an impact-ionisation current from its n-well in the kit's model, 1.55 uA in bit 5 at ff_cold. The output current rose by up to 50 % and the DNL at the major carry read -0.28 LSB.
+     - high
+     - Cascodes of 4 um, where that current stays below 0.1 nA (also at 3 um).
+     - Rows ``dnl``, ``dac_pedestal`` and ``dac_full_scale`` at ff_cold.
+   * - D5
+     - Every switching bit kicks the cascode gates ``pcasc``. At ff_cold a tail of 0.4 LSB to 0.5 LSB followed a full-scale step, and the settling time read 54 ns at a 5 ns maximum step against 20 ns with error control.
+     - low
+     - About 1.8 pF of cap_mim_m3_1 from ``pcasc`` to ``vdd``.
+     - ``tests/test_dac_bench.py`` compares the settling time with a run at a 1 ns maximum step.
+   * - D6
+     - The ``dac`` testbench found no operating point by Newton from 0 V at ff_cold, and ngspice used gmin stepping at all 64 points of the sweep, three times the run's time.
+     - medium
+     - Guesses of half the supply for the bias nodes ``pbias`` and ``pcasc``, which belong to no corner.
+     - The run logs of the four corners, the 40 samples and the seven crossings, none of which reports gmin stepping.
+   * - D7
+     - After extraction the DAC's current settles in 3.4 us to 4.4 us, against 12 ns to 15 ns on the schematic. The drain rail of each bit runs beside the source rails of other bits in the cascode array (up to 279 fF), and a switching bit kicks those nodes and ``pbias``.
+     - low
+     - None taken, because the code changes only between calibrations and the reset phase lasts 4 ms. An off current steered into a node near the output voltage, or the drain and source rails in bands of their own, would remove it.
+     - ``settle_ns``, printed by the ``dac`` testbench without a row.
+   * - D8
+     - ``device_row`` turns every second row, so the rows of a group lie at two pitches. A half turn about a group of an odd number of rows then misses the rows beside the centre, by 5.7 um in the DAC's unit array, and the layout check fails it. A binary DAC with a single LSB unit needs an odd number of rows.
+     - medium
+     - ``device_row`` and ``cascode_mirror`` take ``flip=False`` for upright rows at one pitch, which ``unit_current_array`` uses.
+     - ``tests/test_unit_current_array.py`` runs the layout check on arrays of 3, 4 and 7 rows.
+   * - D9
+     - Two NMOS rows of twelve units placed one above the other in a column, 0.6 um apart, left a notch of 0.03 um between their HVI layers, which fails hvi.2a in KLayout's deck.
+     - low
+     - The column of ``trim_dac`` alternates p-tap and n-tap groups. The assembly's spacing of two p-tap groups is unchanged.
+     - drc of ``trim_dac``. ``tests/test_assembly.py`` builds two such rows and keeps the notch as a listed miss (a strict xfail) until the assembly spaces them.
 
 Review of the first cell
 ------------------------

@@ -76,7 +76,7 @@ def check_placeable(units, rows):
 
 
 def framed_pattern(units, rows):
-    """interleave's rows between two full rows of dummies, top row first, verified before it is drawn."""
+    """interleave's rows between two full rows of dummies, top row first, checked before it is drawn."""
     lines = interleave(units, rows).split("/")
     frame = DUMMY * len(lines[0])
     framed = [frame, *lines, frame]
