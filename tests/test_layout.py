@@ -428,3 +428,20 @@ def test_row_keeps_its_own_pitch_when_a_smaller_one_is_asked(tools, devices_fold
 def test_bad_pitch_is_refused_by_name(pitch, tmp_path):
     with pytest.raises(LayoutError, match="pitch: "):
         device_row(cache=tmp_path, **ROWS["small_row"], pitch=pitch)
+
+
+@pytest.mark.parametrize("flip", ["no", 0, 1.0])
+def test_flip_that_is_no_truth_value_is_refused_by_name(flip, tmp_path):
+    with pytest.raises(LayoutError, match="flip: "):
+        device_row(cache=tmp_path, **ROWS["small_row"], flip=flip)
+
+
+@pytest.mark.parametrize("flip, orientations", [(True, {"N", "FS"}), (False, {"N"})])
+def test_upright_rows_lie_at_one_pitch(tools, devices_folder, flip, orientations):
+    # Three rows, so that a flipped group shows its two pitches
+    sizes = {**ROWS["small_row"], "pattern": "ABDBA/BACAB/ABDBA"}
+    units = device_row(cache=devices_folder, **sizes, flip=flip).info["units"]
+    heights = sorted({unit.y for unit in units})
+    pitches = {round(upper - lower, 3) for lower, upper in zip(heights, heights[1:])}
+    assert {unit.orientation for unit in units} == orientations
+    assert (len(pitches) == 1) == (not flip)
