@@ -299,37 +299,40 @@ def unit_size(name, members, parts, what="mirror"):
     return kind, w, l
 
 
+def cascoded(name, units, cascode, parts, group, drawer):
+    """Kind, sizes and net tables of a group of units and their cascodes, letter by letter.
+
+    group names the group in a refusal ("a mirror"), drawer the primitive ("mirror").
+    """
+    if not cascode or set(cascode) != set(units):
+        raise LayoutError(f"group {name}: {group} needs a cascode for each of its letters {', '.join(units)}")
+    kind, w, l = unit_size(name, list(units.values()), parts, drawer)
+    cascode_kind, cascode_w, cascode_l = unit_size(name, list(cascode.values()), parts, drawer)
+    if cascode_kind != kind:
+        raise LayoutError(f"group {name}: the units are {kind} and their cascodes {cascode_kind}")
+    nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in units.items()}
+    cascode_nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in cascode.items()}
+    return dict(device=kind, w=w, l=l, cascode_w=cascode_w, cascode_l=cascode_l, nets=nets,
+                cascode_nets=cascode_nets, ring_net=devices.KINDS[kind].body)
+
+
 def draw_mirror(name, spec, parts, cache):
     mirror, cascode = spec["mirror"], spec.get("cascode")
-    if not cascode or set(cascode) != set(mirror):
-        raise LayoutError(f"group {name}: a mirror needs a cascode for each of its letters {', '.join(mirror)}")
-    kind, w, l = unit_size(name, list(mirror.values()), parts)
-    cascode_kind, cascode_w, cascode_l = unit_size(name, list(cascode.values()), parts)
-    if cascode_kind != kind:
-        raise LayoutError(f"group {name}: the mirror is {kind} and its cascode {cascode_kind}")
+    sizes = cascoded(name, mirror, cascode, parts, "a mirror", "mirror")
     pattern = spec["pattern"]
     for letter in mirror:
         for member in (mirror[letter], cascode[letter]):
             if pattern.count(letter) != parts[member].units:
                 raise LayoutError(f"group {name}: the pattern holds {pattern.count(letter)} units of {member} "
                                   f"({letter}), the schematic {parts[member].units}")
-    nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in mirror.items()}
-    cascode_nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in cascode.items()}
-    return cascode_mirror(cache=cache, device=kind, w=w, l=l, cascode_w=cascode_w, cascode_l=cascode_l,
-                          pattern=pattern, nets=nets, cascode_nets=cascode_nets, ring_net=devices.KINDS[kind].body,
-                          pairs=spec.get("pairs", ()))
+    return cascode_mirror(cache=cache, pattern=pattern, pairs=spec.get("pairs", ()), **sizes)
 
 
 def draw_array(name, spec, parts, cache):
     sources, cascode = spec["array"], spec.get("cascode")
-    if not cascode or set(cascode) != set(sources):
-        raise LayoutError(f"group {name}: an array needs a cascode for each of its letters {', '.join(sources)}")
+    sizes = cascoded(name, sources, cascode, parts, "an array", "unit array")
     if "rows" not in spec:
         raise LayoutError(f"group {name}: an array needs rows, its number of active rows")
-    kind, w, l = unit_size(name, list(sources.values()), parts, "unit array")
-    cascode_kind, cascode_w, cascode_l = unit_size(name, list(cascode.values()), parts, "unit array")
-    if cascode_kind != kind:
-        raise LayoutError(f"group {name}: the units are {kind} and their cascodes {cascode_kind}")
 
     # Each letter takes its unit count from the schematic's m, and its cascode must have as many
     units = {}
@@ -338,12 +341,8 @@ def draw_array(name, spec, parts, cache):
         if parts[cascode[letter]].units != units[letter]:
             raise LayoutError(f"group {name}: cascode {cascode[letter]} has {parts[cascode[letter]].units} units "
                               f"and {member} ({letter}) {units[letter]}")
-    nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in sources.items()}
-    cascode_nets = {letter: dict(zip("dgs", parts[member].nets)) for letter, member in cascode.items()}
     try:
-        return unit_current_array(cache=cache, device=kind, w=w, l=l, cascode_w=cascode_w, cascode_l=cascode_l,
-                                  units=units, rows=spec["rows"], nets=nets, cascode_nets=cascode_nets,
-                                  ring_net=devices.KINDS[kind].body)
+        return unit_current_array(cache=cache, units=units, rows=spec["rows"], **sizes)
     except LayoutError as error:
         raise LayoutError(f"group {name}: {error}") from None
 
