@@ -38,8 +38,11 @@ build/benches/%.sp: benches/%.sp.j2 benches/stage1.j2 $(RENDERING) $(VENV)/ready
 signoff: views
 	signoff run signoff/lufoc.toml
 
+# Every core runs tests, a test file to each worker, so that its fixtures are built once
+CORES := $(shell env -u OMP_NUM_THREADS nproc)
+
 test: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadfile tests
 
 clean:
 	rm -rf build

@@ -50,6 +50,9 @@ option method=gear reltol=1e-4
 tran {{ "%.6g" | format(hold / 20) }} {{ "%.6g" | format(steps | length * hold) }} 0 {{ "%.6g" | format(hold) }}
 let iout = i(vout)
 wrdata dac_steps.txt iout {% for bit in range(bits) %}v(step{{ bit }}) {% endfor %}
+
+* resource use of the run, with the solver's fill-in
+rusage all
 .endc
 
 .end

@@ -11,7 +11,8 @@ vcm cm vss {vcm}
 
 * gain-of-20 loop
 {{- stage1.supply("loop") }}
-xloop cm inn_loop out_loop ibias_loop vdd_loop vss ia_opamp
+vin_loop inp_loop cm dc 0
+xloop inp_loop inn_loop out_loop ibias_loop vdd_loop vss ia_opamp
 vinj_loop inn_loop fb_loop dc 0
 {{- stage1.network("loop", "cm") }}
 {{ stage1.convergence(["loop"]) }}
@@ -21,6 +22,9 @@ set noaskquit
 {{ stage1.operating_point(["loop"]) }}
 let vos_mv = (v(inn_loop) - v(cm)) * 1e3
 print vos_mv
+
+* resource use of the run, with the solver's fill-in
+rusage all
 .endc
 
 .end

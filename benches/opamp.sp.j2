@@ -14,17 +14,13 @@ vss vss 0 0
 vcm cm vss {vcm}
 {{- stage1.unit() }}
 
-* gain-of-20 loop, broken at the inverting input
+* gain-of-20 loop, broken at the inverting input by vinj for the loop gain and driven by
+* vin for the closed-loop gain and the input noise, one source at a time
 {{- stage1.supply("loop") }}
-xloop cm inn_loop out_loop ibias_loop vdd_loop vss ia_opamp
+vin_loop inp_loop cm dc 0 ac 0
+xloop inp_loop inn_loop out_loop ibias_loop vdd_loop vss ia_opamp
 vinj_loop inn_loop fb_loop dc 0 ac 1
 {{- stage1.network("loop", "cm") }}
-
-* closed-loop gain of 20, and its input noise
-{{- stage1.supply("gain") }}
-vin_gain inp_gain cm dc 0 ac 1
-xgain inp_gain fb_gain out_gain ibias_gain vdd_gain vss ia_opamp
-{{- stage1.network("gain", "cm") }}
 
 * follower, as each op-amp sees a common-mode signal
 * Both ends of R_G move together then, so R_G is returned to fb and carries no current
@@ -56,7 +52,7 @@ vstage2_{{ side }} stage2_{{ side }} vss {vcm}
 {{- stage1.network(side, "cm", "stage2_" ~ side) }}
 {%- endfor %}
 
-{%- set tags = ["loop", "gain", "follow", "rise", "fall"] %}
+{%- set tags = ["loop", "follow", "rise", "fall"] %}
 {{ stage1.convergence(tags) }}
 
 .control
@@ -88,14 +84,10 @@ let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 let open_db = db(-v(out_loop) / v(inn_loop))
 let gain_db = open_db[0]
-let closed_db = db(v(out_gain))
-let closed_corner_db = closed_db[0] - 3
 meas ac loop_cross when loop_db = 0 fall = 1
 meas ac loop_cross_phase find loop_phase at = loop_cross
-meas ac closed_corner when closed_db = closed_corner_db fall = 1
 let pm_deg = 180 + loop_cross_phase
-let bw_khz = closed_corner / 1e3
-print gain_db bw_khz pm_deg
+print gain_db pm_deg
 
 * small-signal gain of each swing copy at its own operating point
 {%- for side in ["rise", "fall"] %}
@@ -109,10 +101,17 @@ print rise_gain fall_gain
 * optimistic. The current ratio of the next run completes Middlebrook's double injection.
 let follow_voltage = -v(fb_follow) / v(inn_follow)
 
-echo "opamp: follower with current injection"
+echo "opamp: follower with current injection, and the closed-loop gain"
 alter @vinj_follow[acmag] = 0
 alter @iinj_follow[acmag] = 1
+alter @vinj_loop[acmag] = 0
+alter @vin_loop[acmag] = 1
 ac dec 40 1m 1g
+let closed_db = db(v(out_loop))
+let closed_corner_db = closed_db[0] - 3
+meas ac closed_corner when closed_db = closed_corner_db fall = 1
+let bw_khz = closed_corner / 1e3
+print bw_khz
 let follow_inward = -i(vinj_follow)
 let follow_current = (1 - follow_inward) / follow_inward
 let follow_voltage = {$voltage_plot}.follow_voltage
@@ -126,13 +125,15 @@ let unity_mhz = follow_cross / 1e6
 print pm_unity_deg unity_mhz
 
 echo "opamp: input noise of the gain-of-20 loop"
-noise v(out_gain) vin_gain dec 20 10 10k
+noise v(out_loop) vin_loop dec 20 10 10k
 let noise_uv = inoise_total * 1e6
 print noise_uv
 
 echo "opamp: linear range"
 * Gear integration with steps of 1 us at most. The trapezoidal rule rings, and longer
-* steps put the first output step 1 % off its settled value.
+* steps put the first output step 1 % off its settled value. Time points chosen by
+* ngspice's error control put it 3.7 % off at a reltol of 1e-3 and 1.5 % off at 1e-4
+* (see CI times), so the fixed step stays.
 option method=gear
 tran {{ swing_hold }} {{ "%.7g" | format((swing_lead + swing_steps + 1) * swing_hold) }} 0 {{ swing_edge }}
 linearize
@@ -170,6 +171,9 @@ if fall_mv lt rise_mv
   let swing_mv = fall_mv
 end
 print rise_mv fall_mv swing_mv
+
+* resource use of the run, with the solver's fill-in
+rusage all
 .endc
 
 .end

@@ -34,8 +34,24 @@ vdd_{{ tag }} vdd_{{ tag }} vss {vdd}
 gbias_{{ tag }} vdd_{{ tag }} ibias_{{ tag }} unit vss 1u
 {%- endmacro %}
 
+{#- How the operating point is sought #}
+{%- macro newton() %}
+* operating point: damped Newton steps, and gmin stepping from the guesses
+* The body of each res_xhigh_po segment has a resistance that depends on the voltage across
+* it and falls through zero near 48 V across a 10 kOhm segment. With undamped steps, gmin
+* stepping met singular matrices at nets between two segments of the extracted ia_amp at 12
+* of 33 corners and common modes, went on to true gmin stepping and left a matrix ordering
+* with some 20 times the fill-in of a clean start. Linear resistors of the same value in
+* place of the segments removed it, and so does node damping, which scales every Newton step
+* in which a node would move more than 10 V. The plain Newton search failed within its 100
+* iterations at all 33 points of ia_amp and at most of ia_opamp's, so it is skipped.
+.option nodedamping=1 noopiter
+{%- endmacro %}
+
 {#- The clamp model and the guesses for the outputs and feedback nodes #}
 {%- macro convergence(tags) %}
+{{- newton() }}
+
 * clamps of each output and feedback node to the rails
 * The res_xhigh_po model turns its resistance negative some 48 V across a 10 kOhm segment,
 * and Newton can settle there with a node hundreds of volts outside the rails. Two diodes

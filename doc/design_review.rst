@@ -189,3 +189,28 @@ The first ``ia_opamp`` was measured beyond its own rows, and its faults changed 
    * - R5
      - T0 is 500, not 800, at ss_hot with code 0.
      - The ``calamp`` gain row of 44 dB or more, with the calibration amplifier of ``ia_core``, which is not built yet.
+
+Third review
+------------
+
+The signal path of commit eabf8e0 was measured beyond its rows a second time, for the cost of its testbenches among other things. The rows below are those that concern the testbenches' operating points and time steps. The figures are from ``signoff sim`` runs of the extracted ``ia_amp`` at the eleven corners of the specification and of the crossings, at the three common modes (33 runs), and from ``signoff run signoff/lufoc.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Case
+     - Held by
+   * - M1
+     - The ``amp`` testbench's operating point went through true gmin stepping after singular matrices at nets between two res_xhigh_po segments, at 12 of the 33 corners and common modes. Sparse then kept an ordering with 29,431 fill-in non-zeroes against 1,672, and the operating point alone took 2,624 Newton iterations against 855 with the fix below (tt, 1.65 V). The body of each segment has a resistance that falls through zero near 48 V across it, and undamped Newton steps reach such voltages. Linear resistors of the same value in place of the segments removed the singular matrices.
+     - Node damping (``.option nodedamping``) in every signal-path testbench, and gmin stepping from the guesses without the plain Newton search. No run of ``opamp``, ``offset`` or ``amp`` in ``signoff run`` or at the 33 points shows true gmin stepping or a singular matrix, and the operating points agree within 0.01 uV with those of the old search where it was clean (21 of 33). ``tests/test_bench_logs.py`` runs each testbench at tt on the extracted cells and fails on true gmin stepping, a singular matrix or fill-in above three times its record.
+   * - M2
+     - A fixed 20 us step over the 66 ms ``cal`` run costs about 40 s a run.
+     - The ``amp`` transient lets ngspice's error control choose its time points (Gear, reltol 1e-4, breakpoints at the input's edges), 780 to 855 points against 1,840, with every figure compared with the old step in CI times. The ``cal`` testbench of ``ia_core``, which is not built yet, will be compared with a 5 us run in the same way.
+   * - V2
+     - A breakpoint every 20 us over the calibrate phase restarts the step at a tenth each time, and costs more than the run.
+     - The ``amp`` testbench puts breakpoints only at the 31 edges of its input and reads its figures on a 1 us grid by interpolation. The ``cal`` testbench will do the same over its calibrate phase.
+   * - V4
+     - A fill-in limit of the circuit's own non-zeroes flags correct circuits, such as a 12 by 12 resistor mesh (1,136 against 674).
+     - ``benches/fill_in.toml`` records each testbench's fill-in from a clean run at tt, and ``lufoc.runlog`` holds every run to three times it, with its tests in ``tests/test_runlog.py``.

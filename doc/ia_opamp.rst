@@ -123,7 +123,7 @@ The rails of the two sides of every pair lie at equal distance from the devices.
 Testbench
 ---------
 
-The ``opamp`` testbench holds five copies of the op-amp, each with its stage-1 load of res_xhigh_po devices and cap_mim_m3_1: R_F from ``out`` to the inverting input with about 1 pF across it, R_G/2 from there to the common mode, and R3 from ``out`` to the common mode. The two copies of the linear range draw I0 = 0.75 uA from the inverting input, as the subtraction pair will, and return R3 to a source that the control script sets to the output's operating point, where the virtual ground of stage 2 would hold it. The ``offset`` testbench holds the gain-of-20 loop alone and serves the 40 mismatch samples.
+The ``opamp`` testbench holds four copies of the op-amp, each with its stage-1 load of res_xhigh_po devices and cap_mim_m3_1: R_F from ``out`` to the inverting input with about 1 pF across it, R_G/2 from there to the common mode, and R3 from ``out`` to the common mode. The two copies of the linear range draw I0 = 0.75 uA from the inverting input, as the subtraction pair will, and return R3 to a source that the control script sets to the output's operating point, where the virtual ground of stage 2 would hold it. The gain-of-20 loop serves the loop gain, the closed-loop gain and the noise, one source at a time, in place of a second copy of the same circuit. The two copies of the linear range are the same circuit at DC but stay apart, because one transient drives them in opposite directions. The ``offset`` testbench holds the gain-of-20 loop alone and serves the 40 mismatch samples.
 
 .. list-table::
    :header-rows: 1

@@ -182,9 +182,9 @@ def deck():
 @pytest.fixture(scope="module")
 def load(deck, tmp_path_factory, say):
     """R_F and R_G/2 at tt from the kit, and the feedback capacitor from its size in the deck."""
-    _, cf_model, cf = card(deck, "xcf_gain")
+    _, cf_model, cf = card(deck, "xcf_loop")
     assert cf_model == "sky130_fd_pr__cap_mim_m3_1"
-    found = loop_resistances(deck, "gain", tmp_path_factory.mktemp("resistors"), say)
+    found = loop_resistances(deck, "loop", tmp_path_factory.mktemp("resistors"), say)
     capacitance = MIM_DENSITY * (float(cf["w"]) + MIM_GROWTH) * (float(cf["l"]) + MIM_GROWTH)
     say(f"R_F {found['rf', VCM]:.1f} Ohm, R_G/2 {found['rg', VCM]:.1f} Ohm, C_F {capacitance * 1e15:.1f} fF")
     return {"rf": found["rf", VCM], "rg": found["rg", VCM], "cf": capacitance}
@@ -351,7 +351,7 @@ def test_noise_crosses_its_limit_with_the_hand_calculation(load, side, tmp_path,
 
 
 # Linear range
-# The loop, gain and follower copies sit about I0 R_F below the swing copies. A lower clip
+# The loop and follower copies sit about I0 R_F below the swing copies. A lower clip
 # closer than that to the swing copies' operating point holds those copies too, so the
 # fall side is clipped 200 mV out or more, and only the rise is clipped near the limit.
 

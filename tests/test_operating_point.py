@@ -15,7 +15,7 @@ CELL = ROOT / "cells" / "ia_opamp"
 CORNERS = {"sf_cold": ("sf", 3.6, -40.0), "ss_cold": ("ss", 3.0, -40.0)}
 VCM = (1.35, 1.65, 1.95)
 CASES = [(corner, vcm) for corner in CORNERS for vcm in VCM]
-TAGS = ("loop", "gain", "follow", "rise", "fall")
+TAGS = ("loop", "follow", "rise", "fall")
 END = 'echo "opamp: loops and closed-loop response"'
 NEAR = 0.05
 PARALLEL = 2
@@ -145,7 +145,7 @@ def test_every_out_and_fb_lies_within_the_rails(runs, case):
 def test_loop_outputs_sit_at_the_common_mode(runs, case):
     found = voltages(runs[case])
     vcm = case[1]
-    for tag in ("loop", "gain", "follow"):
+    for tag in ("loop", "follow"):
         assert f"out_{tag}" in found, f"no v(out_{tag}) in the output"
         assert found[f"out_{tag}"] == pytest.approx(vcm, abs=NEAR), f"out_{tag}"
 

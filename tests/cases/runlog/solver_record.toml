@@ -1,0 +1,2 @@
+[amp]
+dense = 1000

@@ -1,0 +1,2 @@
+[amp]
+sparse = 0

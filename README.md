@@ -13,7 +13,7 @@ make         # builds every layout, netlist and testbench into build/ and runs s
 make test    # runs the library's tests
 ```
 
-Both create a Python environment in `build/venv` that holds the library itself (`pip install -e .`) and the packages that `pyproject.toml` names, so `build/venv/bin/python` imports `lufoc` from any folder. `.ci/run` runs both commands, checks the verdict and prints the pending list.
+Both create a Python environment in `build/venv` that holds the library itself (`pip install -e .`) and the packages that `pyproject.toml` names, so `build/venv/bin/python` imports `lufoc` from any folder. `make test` spreads the test files over every core with pytest-xdist, while Magic, netgen and ngspice keep one thread each. `.ci/run` runs both commands, checks the verdict and prints the pending list.
 
 ## Primitives
 
@@ -83,6 +83,8 @@ Every device size of a cell lives in its `sizes.toml`, which both the layout scr
 signoff sim signoff/lufoc.toml opamp --corner ss_hot
 signoff sim signoff/lufoc.toml offset --schematic --samples 40
 ```
+
+Every testbench prints ngspice's resource use at its end. `python -m lufoc.runlog check build/signoff/lufoc/spec --record benches/fill_in.toml` reads the log of every run of a sign-off and fails a run that went through true gmin stepping, met a singular matrix or has more than three times the fill-in that `benches/fill_in.toml` records for its testbench; `.ci/run` runs it after `make`. When a testbench changes its circuit, write the record again from clean runs at tt with `python -m lufoc.runlog record --out benches/fill_in.toml FOLDER...`, one `signoff sim --out` folder's `spec` for each testbench.
 
 The `opamp` testbench measures the op-amp's loops, noise and linear range at every corner, and the `offset` testbench, its gain-of-20 loop alone, serves the mismatch samples. The `amp` testbench runs the signal path `ia_amp` with 10 pF on each output: gain, the bandwidth of each stage, the linear range and swing at +-5 mV, the response from -12 mV to +12 mV, and the common-mode loop of stage 2. The `dac` testbench runs the trim DAC `trim_dac` through all 64 codes with its output held at 1.3 V, and `benches/dac.py` turns the currents into the DNL, the smallest step, the pedestal and full-scale currents and the settling time after a code step (see `doc/trim_dac.rst`).
 
