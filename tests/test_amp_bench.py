@@ -56,6 +56,9 @@ def printed(output):
     """Every `name = value` line of a run, each name with its values in the order printed."""
     values = {}
     for line in output.splitlines():
+        # The bench ends with ngspice's resource report, whose memory lines are no figures
+        if line.startswith("Total elapsed time"):
+            break
         match = re.match(r"^(\w+)\s+=\s+(.+?)\s*$", line)
         if not match:
             continue
