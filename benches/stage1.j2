@@ -42,9 +42,10 @@ gbias_{{ tag }} vdd_{{ tag }} ibias_{{ tag }} unit vss 1u
 * stepping met singular matrices at nets between two segments of the extracted ia_amp at 12
 * of 33 corners and common modes, went on to true gmin stepping and left a matrix ordering
 * with some 20 times the fill-in of a clean start. Linear resistors of the same value in
-* place of the segments removed it, and so does node damping, which scales every Newton step
-* in which a node would move more than 10 V. The plain Newton search failed within its 100
-* iterations at all 33 points of ia_amp and at most of ia_opamp's, so it is skipped.
+* place of the segments removed it at tt and 1.65 V, and node damping, which scales every
+* Newton step in which a node would move more than 10 V, removed it at all 33 points. The
+* plain Newton search failed within its 100 iterations at all 33 points of ia_amp and at
+* most of ia_opamp's, so it is skipped.
 .option nodedamping=1 noopiter
 {%- endmacro %}
 

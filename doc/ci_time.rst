@@ -1,52 +1,138 @@
 CI times
 ========
 
-CI runs ``.ci/run`` on a fresh clone with an empty home folder, on two cores, and must finish within 60 minutes. The times below were measured on this machine on commit 8484eb8 (``ia_opamp``, ``ia_ota_fd`` and ``ia_amp``) with all eight of its cores, and on commits 7e4a0b7 and 0a039e1 (``trim_dac`` added) under ``taskset -c 0,1``, so that the run saw two cores. The sign-off steps are the times that ``signoff run`` prints for each check, and the checks of one run overlap.
+CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an empty home folder, on two cores, and must finish within 60 minutes. The aim is 15 minutes for the whole run, with the three signal-path testbenches at 4 minutes or less. The times below were measured on this machine under ``taskset -c 0,1``, so that the run saw two cores: on commit 000bfe8 (node damping, error-controlled ``amp`` transient, tests on every core) and, for comparison, on commit 0a039e1. The sign-off steps are the times that ``signoff run`` prints for each check, and the checks of one run overlap.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8 cores, 8484eb8
-     - 2 cores, 7e4a0b7
+     - 2 cores, 000bfe8
      - 2 cores, 0a039e1
-     - Plan on 2 cores
    * - ``make test``
-     - 10 min 8 s (868 tests and 5 listed misses)
-     - 11 min 28 s (967 tests)
-     - 8 min 34 s (1177 tests and 6 listed misses)
-     - 8 min with the faults
+     - 9 min 37 s (1212 tests and 6 listed misses, two pytest-xdist workers)
+     - 8 min 34 s (1177 tests and 6 listed misses, one after another)
    * - layouts, netlists and ``make check``
-     - about 30 s, from the build log
      - not timed apart, part of ``make``
      - not timed apart, part of ``make``
-     - 2 min
    * - drc, lvs and pex
-     - 43 s, 17 s and 16 s (three cells)
-     - 33 s, 40 s and 38 s (three cells)
+     - 50 s, 35 s and 34 s (four cells)
      - 64 s, 12 s and 10 s (four cells)
-     - 5 min with the LEF
    * - testbenches of the specification (``signoff run``'s spec check)
-     - 5 min 49 s
-     - 15 min 39 s
+     - 7 min 1 s
      - 11 min 59 s
-     - 3 min for the signal path, 3 min for ``dac``, ``loop``, ``sub`` and ``switch``, 19 min for ``cal`` and 14 min for ``top``
    * - faults ``mirror_side_by_side`` and ``dac_unit_doubled``
-     - 6 s (the first alone)
-     - 8 s (the first alone)
+     - 29 s
      - 26 s
-     - part of the 8 min of faults and tests
    * - ``make`` in all
-     - 6 min 15 s
-     - 16 min 7 s
+     - 7 min 52 s
      - 12 min 47 s
+   * - run logs (``python -m lufoc.runlog check``, 108 runs)
+     - under 1 s
      -
    * - ``.ci/run`` in all
-     - 16 min 23 s
-     - 27 min 35 s
+     - 17 min 29 s
      - 21 min 21 s
-     - 54 min
 
-In the run of commit 0a039e1 the testbenches used 1333 s of core time, from the start of each run's deck to the end of its log: 845 s for the 12 runs of ``amp``, 223 s for the 12 runs of ``opamp``, 19 s for the 40 runs of ``offset`` and 247 s for the 44 runs of ``dac`` (5.6 s a run, 23 s at most while the two cores were shared). One run of ``dac`` alone takes 3.6 s to 4.6 s of a core on the extracted ``trim_dac``: 0.8 s to read the deck, 1.7 s for the sweep of 64 codes and 1.9 s for the transient of five code steps. No run of ``dac`` reports gmin stepping.
+The whole run misses the aim of 15 minutes by 2 min 29 s. On two cores the two test workers took longer in all than one worker did on commit 0a039e1. Each worker builds its own device cells for the session, and the new test of the testbench logs adds about 95 s of core time. On all eight cores of this machine ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8, against 5 min 30 s one test after another on a fresh clone of commit eabf8e0 with an empty home folder.
 
-One run of the ``amp`` testbench on the extracted ``ia_amp`` takes 1 min to 4 min of a core, most of it in the transient of 1.6 ms with steps of 1 us and 60 us holds of the sweep, and in five searches of the operating point. The ``cal``, ``loop`` and ``top`` testbenches do not exist yet and are not measured.
+Testbenches
+-----------
+
+Each run's time is ngspice's own elapsed time from the resource report that every testbench prints at its end. A run keeps one thread, and two ran at a time on the two cores, so it is the run's core time. The times are from the CI run of commit 000bfe8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Median run
+     - Slowest run
+     - All runs
+     - All runs, 0a039e1
+   * - ``opamp``
+     - 12
+     - 12.0 s
+     - 15.9 s (ss_hot, 1.35 V)
+     - 149 s
+     - 223 s
+   * - ``offset``
+     - 40
+     - 0.6 s
+     - 0.8 s
+     - 23 s
+     - 19 s
+   * - ``amp``
+     - 12
+     - 31.1 s
+     - 39.3 s (ff_cold, 1.95 V)
+     - 362 s
+     - 845 s
+   * - ``dac``
+     - 44
+     - 4.3 s
+     - 7.3 s
+     - 202 s
+     - 247 s
+
+The three signal-path testbenches take 534 s of core time, 4 min 27 s on two cores, against the aim of 4 minutes. Most of an ``amp`` run is now its five searches of the operating point, 20 s of the 36 s run at tt and 1.65 V against 14 s for the transient. Each search needs 500 to 1,100 Newton iterations of dynamic gmin stepping, at about 5 ms each, because the plain Newton search from the guesses fails at every corner, also with guesses for the stage-1 outputs at their expected levels (33 runs tried).
+
+Operating points
+----------------
+
+Every signal-path testbench searches its operating point by dynamic gmin stepping from its guesses, with ngspice's node damping, which scales every Newton step in which a node would move more than 10 V. Before, the ``amp`` testbench met singular matrices at nets between two res_xhigh_po segments and went on to true gmin stepping at 12 of the 33 corners and common modes of the specification and the crossings, after which Sparse kept an ordering with 29,431 fill-in non-zeroes against 1,672 at tt and 1.65 V (see Design review, M1). In the CI run above and in the crossings (see Corner crossings), no run of any testbench shows true gmin stepping or a singular matrix, and every run of a testbench has the fill-in of its record.
+
+``benches/fill_in.toml`` records the fill-in of one clean run of each testbench at tt on the extracted cells, written by ``python -m lufoc.runlog record`` from ``signoff sim`` runs of the working tree of commit 66c272c. ``tests/test_bench_logs.py`` runs each testbench once in that way and fails on true gmin stepping, a singular-matrix warning or more than three times the recorded fill-in, and ``.ci/run`` holds every run of the sign-off to the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Solver
+     - Recorded fill-in
+     - Fill-in in the CI run
+   * - ``opamp``
+     - Sparse
+     - 282
+     - 252 to 282
+   * - ``offset``
+     - Sparse
+     - 59
+     - 55 to 59
+   * - ``amp``
+     - Sparse
+     - 1,672
+     - 1,672
+   * - ``dac``
+     - Sparse
+     - 142
+     - 142
+
+No testbench uses KLU. With ``.options klu`` and the old search, the operating point of the ``amp`` testbench at tt and 1.65 V met singular matrices too, dynamic gmin stepping, true gmin stepping and source stepping all failed, and only ngspice's transient fallback gave a point, with the outputs 38 mV apart.
+
+The ``opamp`` testbench serves the loop gain, the closed-loop gain and the noise from one gain-of-20 copy, one source at a time, where two copies of the same circuit served them before. Its two linear-range copies are the same circuit at DC but stay apart, because one transient drives them in opposite directions.
+
+Time steps
+----------
+
+The ``amp`` transient lets ngspice's error control choose its time points (Gear, reltol 1e-4, the largest step the 60 us hold), with breakpoints at the 31 edges of its input, and reads its figures on a 1 us grid by interpolation. It compared with steps of 1 us at most at tt and ss_hot at the three common modes, on the extracted ``ia_amp`` of commit 66c272c with otherwise the same deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference
+   * - ``swing_gain_vv``
+     - 0.0047 % (ss_hot, 1.95 V)
+   * - ``fold_mv``
+     - 4.5 nV, against 0.05 mV allowed
+   * - ``sign_errors``, ``sweep_first_v``, ``sweep_last_v``
+     - none, and under 1e-7 relative
+   * - ``linear_error_pct``
+     - 0.0021 percentage points (ss_hot, 1.95 V)
+   * - the AC, noise and operating-point figures
+     - none, as the transient does not touch them
+
+The linear error is itself a percentage, the departure of a secant gain from the small-signal gain, and it is compared within 0.1 % in its own unit, which holds the secant gain within 0.1 %. As a ratio its small values differ far more (1.6e-5 % against 6.9e-4 % at tt and 1.35 V), and a run with steps of 0.5 us agrees with the 1 us run within 0.00002 points, so the difference is the error control's. The largest linear error is 0.028 % against the row's 1 %. With reltol 1e-5 the error control needed 1,266 to 1,386 points and still differed by up to 0.0008 points. The transient now takes 776 to 883 time points against 1,840. In the CI run every row is met as on commit eabf8e0, and every worst figure is within 0.11 % of its value there, the largest change being the linear error's (0.02832 % to 0.02835 %, ff_hot at 1.95 V).
+
+The ``opamp`` transient keeps its steps of 1 us at most. With ngspice's error control (Gear, the largest step the 10 us hold) the first step of the rise copy read 3.7 % off the small-signal gain at reltol 1e-3 and 1.5 % off at 1e-4 at tt and 1.65 V, and the testbench stopped with its error at all six points of tt and ss_hot at both tolerances. With trtol 1 and reltol 1e-4 it needed 2,409 points against 1,926.

@@ -40,7 +40,7 @@ Outside CI, the shortest testbench of each block runs once at the corners that c
 ia_opamp
 --------
 
-Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --at vcm=1.35,1.65,1.95 -j 1`` on the extracted layout of commit 4f748a3 (input pair of 640 um2 a side, the capacitor of about 1 pF across R_F in the testbench). Each value is the worst over the three common modes, and every row is met at every crossing. No run needed the power-up that follows a point outside the rails.
+Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --at vcm=1.35,1.65,1.95`` on the extracted layout of commit 66c272c. Each value is the worst over the three common modes, and every row is met at every crossing. No run went through true gmin stepping or met a singular matrix, and none needed the power-up that follows a point outside the rails.
 
 .. list-table::
    :header-rows: 1
@@ -54,60 +54,60 @@ Run with ``signoff sim signoff/crossings.toml opamp --corner NAME --samples 0 --
      - swing (mV)
    * - ss_cold
      - 98.9
-     - 143.5
+     - 143.4
      - 103.8
-     - 88.9
+     - 88.8
      - 4.89
      - 144.6
    * - sf_hot
      - 83.7
-     - 93.3
+     - 93.2
      - 97.9
-     - 82.4
+     - 82.2
      - 6.62
      - 122.0
    * - sf_cold
      - 99.5
-     - 149.6
+     - 149.4
      - 101.2
-     - 72.8
+     - 72.7
      - 4.91
      - 146.8
    * - fs_hot
      - 89.0
-     - 91.2
+     - 91.1
      - 98.8
-     - 88.3
+     - 88.2
      - 6.62
      - 134.9
    * - fs_cold
      - 98.0
-     - 146.6
-     - 101.6
-     - 77.0
+     - 146.4
+     - 101.5
+     - 76.9
      - 4.91
      - 147.0
    * - ss_low_passives
      - 87.4
-     - 99.5
+     - 99.4
      - 96.9
-     - 80.5
+     - 80.4
      - 6.61
      - 111.7
    * - ff_high_passives
      - 100.0
-     - 133.2
-     - 103.8
+     - 133.0
+     - 103.7
      - 78.1
      - 4.92
      - 169.7
 
-The two cases that this table listed for the first op-amp are closed. At ss_cold the follower's margin was 58.0 to 59.4 degrees, with its crossover at about 6 MHz, where the pole of R_F with the input capacitance cost most. The capacitor across R_F cancels that pole, and the margin there is now 88.9 degrees. At sf_cold and 1.35 V the testbench found no operating point, because its guesses for the inner nets were taken from other corners. It now searches from guesses for the outputs and feedback nodes only, with each of those nodes clamped to its rails, and finds the point at every crossing. The gain at sf_hot, 83.7 dB, is the smallest margin of the table.
+The two cases that this table listed for the first op-amp are closed. At ss_cold the follower's margin was 58.0 to 59.4 degrees, with its crossover at about 6 MHz, where the pole of R_F with the input capacitance cost most. The capacitor across R_F cancels that pole, and the margin there is now 88.8 degrees. At sf_cold and 1.35 V the testbench found no operating point, because its guesses for the inner nets were taken from other corners. It now searches from guesses for the outputs and feedback nodes only, with each of those nodes clamped to its rails, and finds the point at every crossing. The gain at sf_hot, 83.7 dB, is the smallest margin of the table.
 
 ia_amp
 ------
 
-Run with ``signoff sim signoff/crossings.toml amp --corner NAME --at vcm=1.35,1.65,1.95 -j 1`` on the extracted layouts of commit 8484eb8, and at sf_hot and 1.95 V again with the power-up of the working tree that followed (steps of 0.1 us, see below). Each value is the worst over the common modes that gave figures. Every row is met at every crossing that gave figures, and the fall of the saturated output (``amp_fold``) is 0 at every crossing.
+Run with ``signoff sim signoff/crossings.toml amp --corner NAME --samples 0 --at vcm=1.35,1.65,1.95`` on the extracted layouts of commit 66c272c. Each value is the worst over the three common modes. Every row is met at every crossing, the fall of the saturated output (``amp_fold``) is 0 at every crossing, and no run went through true gmin stepping or met a singular matrix.
 
 .. list-table::
    :header-rows: 1
@@ -119,12 +119,12 @@ Run with ``signoff sim signoff/crossings.toml amp --corner NAME --at vcm=1.35,1.
      - swing gain (V/V)
      - cm_pm (degrees)
      - noise (uV)
-   * - ss_cold (1.35 V and 1.65 V)
+   * - ss_cold
      - 399.6
-     - 137.7
+     - 137.6
      - 184.5
-     - 399.6
-     - 69.3
+     - 399.5
+     - 68.9
      - 6.97
    * - sf_hot
      - 398.6
@@ -138,7 +138,7 @@ Run with ``signoff sim signoff/crossings.toml amp --corner NAME --at vcm=1.35,1.
      - 143.4
      - 187.9
      - 399.6
-     - 65.9
+     - 65.8
      - 7.00
    * - fs_hot
      - 399.2
@@ -159,19 +159,17 @@ Run with ``signoff sim signoff/crossings.toml amp --corner NAME --at vcm=1.35,1.
      - 88.2
      - 135.5
      - 398.8
-     - 70.5
+     - 70.4
      - 9.42
    * - ff_high_passives
      - 399.7
      - 128.3
      - 167.4
      - 399.7
-     - 67.6
+     - 67.5
      - 7.01
 
-At sf_hot and 1.95 V the search from the guesses settled with the stage-1 outputs and feedback nodes against the clamps, and the power-up with steps of 1 us stopped with a timestep too small. With steps of 0.1 us the power-up reaches the point and every row is met there (the table's row). The testbenches now power up with 0.1 us steps.
-
-At ss_cold and 1.95 V the case is still open. ngspice finds the point inside the rails by gmin stepping, but on the way it reports an overflow in the body of one res_xhigh_po segment ("out of range for ^"), and signoff discards a run in which ngspice reported an error. The figures that the run printed meet every row (gain 399.6 V/V, common-mode margin 68.9 degrees, no fall of the output).
+At sf_hot and 1.95 V the search from the guesses of commit 8484eb8 settled with the stage-1 outputs and feedback nodes against the clamps, and the power-up with steps of 1 us stopped with a timestep too small. The testbenches power up with 0.1 us steps since, but with node damping no crossing needs the power-up. At ss_cold and 1.95 V ngspice reported an overflow in the body of one res_xhigh_po segment on the way to the operating point ("out of range for ^"), and signoff discarded the run. With node damping that run is clean and meets every row.
 
 trim_dac
 --------

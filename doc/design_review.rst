@@ -204,10 +204,10 @@ The signal path of commit eabf8e0 was measured beyond its rows a second time, fo
      - Held by
    * - M1
      - The ``amp`` testbench's operating point went through true gmin stepping after singular matrices at nets between two res_xhigh_po segments, at 12 of the 33 corners and common modes. Sparse then kept an ordering with 29,431 fill-in non-zeroes against 1,672, and the operating point alone took 2,624 Newton iterations against 855 with the fix below (tt, 1.65 V). The body of each segment has a resistance that falls through zero near 48 V across it, and undamped Newton steps reach such voltages. Linear resistors of the same value in place of the segments removed the singular matrices.
-     - Node damping (``.option nodedamping``) in every signal-path testbench, and gmin stepping from the guesses without the plain Newton search. No run of ``opamp``, ``offset`` or ``amp`` in ``signoff run`` or at the 33 points shows true gmin stepping or a singular matrix, and the operating points agree within 0.01 uV with those of the old search where it was clean (21 of 33). ``tests/test_bench_logs.py`` runs each testbench at tt on the extracted cells and fails on true gmin stepping, a singular matrix or fill-in above three times its record.
+     - Node damping (``.option nodedamping``) in every signal-path testbench, and gmin stepping from the guesses without the plain Newton search. No run of ``opamp``, ``offset`` or ``amp`` in ``signoff run``, at the 33 points or at any crossing shows true gmin stepping or a singular matrix, and the operating points agree within 0.01 uV with those of the old search where it was clean (21 of 33). ``tests/test_bench_logs.py`` runs each testbench at tt on the extracted cells and fails on true gmin stepping, a singular matrix or fill-in above three times its record.
    * - M2
      - A fixed 20 us step over the 66 ms ``cal`` run costs about 40 s a run.
-     - The ``amp`` transient lets ngspice's error control choose its time points (Gear, reltol 1e-4, breakpoints at the input's edges), 780 to 855 points against 1,840, with every figure compared with the old step in CI times. The ``cal`` testbench of ``ia_core``, which is not built yet, will be compared with a 5 us run in the same way.
+     - The ``amp`` transient lets ngspice's error control choose its time points (Gear, reltol 1e-4, breakpoints at the input's edges), 776 to 883 points against 1,840, with every figure compared with the old step in CI times. The ``cal`` testbench of ``ia_core``, which is not built yet, will be compared with a 5 us run in the same way.
    * - V2
      - A breakpoint every 20 us over the calibrate phase restarts the step at a tenth each time, and costs more than the run.
      - The ``amp`` testbench puts breakpoints only at the 31 edges of its input and reads its figures on a 1 us grid by interpolation. The ``cal`` testbench will do the same over its calibrate phase.

@@ -140,7 +140,7 @@ The ``amp`` testbench runs the extracted ``ia_amp`` with 10 pF from each output 
 
 The sense network returns the common mode of the outputs to the amplifier whole, so the loop gain follows from the closed-loop response without opening the loop. A second simulation of the schematic with the loop broken at the gate of ``cm_in`` gave 73.1 degrees at tt and 70.0 degrees at ff_cold, against 73.3 and 69.4 degrees from T = H / (1 - H) (input common mode 1.75 V, before the last change of the common-mode amplifier). The low-frequency value of T from H is not meaningful, because a small difference between the gains from ``vocm`` and from the sensed common mode dominates 1 - H there.
 
-The input takes +5 mV, -5 mV and then the sweep from -12 mV to +12 mV in one transient with Gear integration and steps of 1 us at most. Each sweep level is held for 60 us, because stage 2 needs more than 20 us to recover from saturation at ss_hot.
+The input takes +5 mV, -5 mV and then the sweep from -12 mV to +12 mV in one transient with Gear integration. ngspice's error control chooses the time points at a reltol of 1e-4, with breakpoints at the input's edges, and the figures are read on a grid of 1 us (776 to 883 points against 1,840 with steps of 1 us, see CI times). Each sweep level is held for 60 us, because stage 2 needs more than 20 us to recover from saturation at ss_hot.
 
 Results
 -------

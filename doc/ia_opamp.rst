@@ -147,9 +147,9 @@ The ``opamp`` testbench holds four copies of the op-amp, each with its stage-1 l
    * - ``idd_ua``
      - supply current of one op-amp, the 1 uA into ``ibias`` included
 
-The input of the two linear-range copies climbs and falls in a staircase after ten holds at 0 V: 60 steps of 0.25 mV, 5 mV at the output, then 53 steps of 2 mV, each held 10 us. The transient uses Gear integration with steps of 1 us at most, and the settled output at the end of each step is compared with the small-signal gain. The excursion at 1 % is interpolated between the last step within it and the next, which reads up to 2 mV low in the fine steps. A run whose first step is already more than 1 % off, or whose last step is still within 1 %, stops with an error rather than give a figure.
+The input of the two linear-range copies climbs and falls in a staircase after ten holds at 0 V: 60 steps of 0.25 mV, 5 mV at the output, then 53 steps of 2 mV, each held 10 us. The transient uses Gear integration with steps of 1 us at most, because time points chosen by ngspice's error control put the first step 1.5 % to 3.7 % off (see CI times), and the settled output at the end of each step is compared with the small-signal gain. The excursion at 1 % is interpolated between the last step within it and the next, which reads up to 2 mV low in the fine steps. A run whose first step is already more than 1 % off, or whose last step is still within 1 %, stops with an error rather than give a figure.
 
-ngspice searches the operating point (Newton, then gmin and source stepping) from guesses for the outputs and feedback nodes only, equal to the common mode. Each output and feedback node has two diodes without capacitance to its own rails. They are reverse biased at every operating point inside the rails and keep the search off the branch where the res_xhigh_po model's voltage coefficient turns the resistance of a 10 kOhm segment negative, beyond about 48 V across it, where Newton, gmin stepping, source stepping and a power-up transient each settled on some corners without them. Where the point found still lies outside the rails, the testbench powers the circuit up from 0 V with ngspice's ``optran`` (the sources ramp over 100 us and the circuit settles for 200 us more) and takes that point. It stops with an error when an output or feedback node lies outside the rails after both. Each resistor is one device with the resistance of its 10 kOhm segments in series, which keeps the count of such nodes low.
+ngspice searches the operating point by dynamic gmin stepping from guesses for the outputs and feedback nodes only, equal to the common mode, with node damping (``.option nodedamping``), which scales every Newton step in which a node would move more than 10 V. Without damping, gmin stepping met singular matrices at nets between res_xhigh_po segments of the extracted ``ia_amp`` and went on to true gmin stepping at 12 of 33 corners and common modes (see Design review, M1). The plain Newton search from the guesses failed within its 100 iterations at nearly every point, so it is skipped (``noopiter``). Each output and feedback node has two diodes without capacitance to its own rails. They are reverse biased at every operating point inside the rails and keep the search off the branch where the res_xhigh_po model's voltage coefficient turns the resistance of a 10 kOhm segment negative, beyond about 48 V across it, where Newton, gmin stepping, source stepping and a power-up transient each settled on some corners without them. Where the point found still lies outside the rails, the testbench powers the circuit up from 0 V with ngspice's ``optran`` (the sources ramp over 100 us and the circuit settles for 200 us more) and takes that point. It stops with an error when an output or feedback node lies outside the rails after both. Each resistor is one device with the resistance of its 10 kOhm segments in series, which keeps the count of such nodes low.
 
 The testbenches are checked against a two-pole model with known poles, gain, offset, input noise and output clip in ``tests/test_opamp_bench.py`` and ``tests/test_offset_bench.py``. ``tests/test_operating_point.py`` extracts the cell and finds its operating point at sf_cold and ss_cold at the three common modes, with each output within 50 mV of its expected value, and forces the power-up, which must reach the same point.
 
