@@ -2,6 +2,7 @@
 
 import os
 import shutil
+import sys
 
 import pytest
 
@@ -15,8 +16,13 @@ def say(pytestconfig):
     reporter = pytestconfig.pluginmanager.get_plugin("terminalreporter")
 
     def write(message):
-        if capture is None or reporter is None:
+        if capture is None:
             print(f"test: {message}", flush=True)
+            return
+        if reporter is None or "PYTEST_XDIST_WORKER" in os.environ:
+            # A pytest-xdist worker's terminal goes nowhere, but it shares the run's stderr
+            with capture.global_and_fixture_disabled():
+                print(f"test: {message}", file=sys.stderr, flush=True)
             return
         with capture.global_and_fixture_disabled():
             # Start a line of its own after the progress dots of -q
