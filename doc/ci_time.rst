@@ -34,7 +34,7 @@ CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an
      - 17 min 29 s
      - 21 min 21 s
 
-The whole run misses the aim of 15 minutes by 2 min 29 s. On two cores the two test workers took longer in all than one worker did on commit 0a039e1. Each worker builds its own device cells for the session, and the new test of the testbench logs adds about 95 s of core time. On all eight cores of this machine ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8, against 5 min 30 s one test after another on a fresh clone of commit eabf8e0 with an empty home folder.
+The whole run misses the aim of 15 minutes by 2 min 29 s. On two cores the two test workers took longer in all than one worker did on commit 0a039e1. Each worker builds its own device cells for the session, and the new test of the testbench logs adds about 95 s of core time. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
 
 Testbenches
 -----------
