@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import math
 import pathlib
 import re
 import sys
@@ -52,7 +53,7 @@ def read(path):
                 value = float(match[1])
             except ValueError:
                 raise LogError(f"{path}:{number}: fill-in {match[1]!r} is no number") from None
-            if value < 0 or value != int(value):
+            if not math.isfinite(value) or value < 0 or value != int(value):
                 raise LogError(f"{path}:{number}: fill-in {match[1]!r} is no count")
             fill_ins.append(int(value))
         elif line.startswith("Circuit fill-in"):

@@ -53,6 +53,7 @@ def test_klu_run_is_held_to_its_own_record(record):
 
 @pytest.mark.parametrize("name, message", [
     ("garbled.txt", "is no number"),
+    ("nan.txt", "is no count"),
     ("unread.txt", "unread fill-in line"),
     ("no_fill_in.txt", "no fill-in is printed"),
     ("no_solver.txt", "no solver is named"),
