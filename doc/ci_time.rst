@@ -1,45 +1,45 @@
 CI times
 ========
 
-CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an empty home folder, on two cores, and must finish within 60 minutes. The aim is 15 minutes for the whole run, with the three signal-path testbenches at 4 minutes or less. The times below were measured on this machine under ``taskset -c 0,1``, so that the run saw two cores: on commit 000bfe8 (node damping, error-controlled ``amp`` transient, tests on every core) and, for comparison, on commit 0a039e1. The sign-off steps are the times that ``signoff run`` prints for each check, and the checks of one run overlap.
+CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an empty home folder, on two cores, and must finish within 60 minutes. The aim is 15 minutes for the whole run, with the three signal-path testbenches at 4 minutes or less. The times below were measured on this machine under ``taskset -c 0,1``, so that the run saw two cores: on commit e10f063 (node damping, error-controlled ``amp`` transient, tests on every core) with nothing else running, and, for comparison, on commit 0a039e1. The sign-off steps are the times that ``signoff run`` prints for each check, and the checks of one run overlap.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 2 cores, 000bfe8
+     - 2 cores, e10f063
      - 2 cores, 0a039e1
    * - ``make test``
-     - 9 min 37 s (1212 tests and 6 listed misses, two pytest-xdist workers)
+     - 7 min 49 s (1213 tests and 6 listed misses, two pytest-xdist workers)
      - 8 min 34 s (1177 tests and 6 listed misses, one after another)
    * - layouts, netlists and ``make check``
      - not timed apart, part of ``make``
      - not timed apart, part of ``make``
    * - drc, lvs and pex
-     - 50 s, 35 s and 34 s (four cells)
+     - 71 s, 19 s and 18 s (four cells)
      - 64 s, 12 s and 10 s (four cells)
    * - testbenches of the specification (``signoff run``'s spec check)
-     - 7 min 1 s
+     - 7 min 18 s
      - 11 min 59 s
    * - faults ``mirror_side_by_side`` and ``dac_unit_doubled``
-     - 29 s
+     - 25 s
      - 26 s
    * - ``make`` in all
-     - 7 min 52 s
+     - 8 min 9 s
      - 12 min 47 s
    * - run logs (``python -m lufoc.runlog check``, 108 runs)
      - under 1 s
      -
    * - ``.ci/run`` in all
-     - 17 min 29 s
+     - 15 min 57 s
      - 21 min 21 s
 
-The whole run misses the aim of 15 minutes by 2 min 29 s. On two cores the two test workers took longer in all than one worker did on commit 0a039e1. Each worker builds its own device cells for the session, and the new test of the testbench logs adds about 95 s of core time. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
+The whole run misses the aim of 15 minutes by 57 s. On two cores the two test workers take 7 min 49 s against 8 min 34 s for one worker on commit 0a039e1, with 36 more tests, among them the new test of the testbench logs (about 95 s of core time). Each worker builds its own device cells for the session. A run of commit 000bfe8 while other jobs used the machine's other six cores took 17 min 29 s, 9 min 37 s of it in ``make test``. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
 
 Testbenches
 -----------
 
-Each run's time is ngspice's own elapsed time from the resource report that every testbench prints at its end. A run keeps one thread, and two ran at a time on the two cores, so it is the run's core time. The times are from the CI run of commit 000bfe8.
+Each run's time is ngspice's own elapsed time from the resource report that every testbench prints at its end. A run keeps one thread, and two ran at a time on the two cores, so it is the run's core time. The times are from the CI run of commit e10f063.
 
 .. list-table::
    :header-rows: 1
@@ -52,30 +52,30 @@ Each run's time is ngspice's own elapsed time from the resource report that ever
      - All runs, 0a039e1
    * - ``opamp``
      - 12
-     - 12.0 s
-     - 15.9 s (ss_hot, 1.35 V)
-     - 149 s
+     - 13.8 s
+     - 17.7 s (tt, 1.65 V)
+     - 168 s
      - 223 s
    * - ``offset``
      - 40
-     - 0.6 s
-     - 0.8 s
-     - 23 s
+     - 0.4 s
+     - 0.7 s
+     - 18 s
      - 19 s
    * - ``amp``
      - 12
-     - 31.1 s
-     - 39.3 s (ff_cold, 1.95 V)
-     - 362 s
+     - 31.0 s
+     - 40.5 s (tt, 1.65 V)
+     - 366 s
      - 845 s
    * - ``dac``
      - 44
-     - 4.3 s
-     - 7.3 s
-     - 202 s
+     - 4.5 s
+     - 6.4 s
+     - 207 s
      - 247 s
 
-The three signal-path testbenches take 534 s of core time, 4 min 27 s on two cores, against the aim of 4 minutes. Most of an ``amp`` run is now its five searches of the operating point, 20 s of the 36 s run at tt and 1.65 V against 14 s for the transient. Each search needs 500 to 1,100 Newton iterations of dynamic gmin stepping, at about 5 ms each, because the plain Newton search from the guesses fails at every corner, also with guesses for the stage-1 outputs at their expected levels (33 runs tried).
+The three signal-path testbenches take 552 s of core time, 4 min 36 s on two cores, against the aim of 4 minutes. Most of an ``amp`` run is now its five searches of the operating point, 24 s of the 41 s run at tt and 1.65 V against 16 s for the transient. Each search needs 500 to 1,100 Newton iterations of dynamic gmin stepping, at about 5 ms each, because the plain Newton search from the guesses fails at every corner, also with guesses for the stage-1 outputs at their expected levels (33 runs tried).
 
 Operating points
 ----------------
