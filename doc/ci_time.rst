@@ -34,7 +34,7 @@ CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an
      - 15 min 57 s
      - 21 min 21 s
 
-The whole run misses the aim of 15 minutes by 57 s. On two cores the two test workers take 7 min 49 s against 8 min 34 s for one worker on commit 0a039e1, with 36 more tests, among them the new test of the testbench logs (about 95 s of core time). Each worker builds its own device cells for the session. A run of commit 000bfe8 while other jobs used the machine's other six cores took 17 min 29 s, 9 min 37 s of it in ``make test``. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
+The whole run misses the aim of 15 minutes by 57 s. A second run, on commit 293cb9e with the same code and the same conditions, took 13 min 22 s (``make test`` 6 min 22 s, the spec check 6 min 6 s), so runs on this machine differ by some 15 %. On two cores the two test workers take 7 min 49 s against 8 min 34 s for one worker on commit 0a039e1, with 36 more tests, among them the new test of the testbench logs (about 95 s of core time). Each worker builds its own device cells for the session. A run of commit 000bfe8 while other jobs used the machine's other six cores took 17 min 29 s, 9 min 37 s of it in ``make test``. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
 
 Testbenches
 -----------
@@ -75,7 +75,7 @@ Each run's time is ngspice's own elapsed time from the resource report that ever
      - 207 s
      - 247 s
 
-The three signal-path testbenches take 552 s of core time, 4 min 36 s on two cores, against the aim of 4 minutes. Most of an ``amp`` run is now its five searches of the operating point, 24 s of the 41 s run at tt and 1.65 V against 16 s for the transient. Each search needs 500 to 1,100 Newton iterations of dynamic gmin stepping, at about 5 ms each, because the plain Newton search from the guesses fails at every corner, also with guesses for the stage-1 outputs at their expected levels (33 runs tried).
+The three signal-path testbenches take 552 s of core time, 4 min 36 s on two cores, against the aim of 4 minutes, and 444 s (3 min 42 s) in the run of commit 293cb9e. Most of an ``amp`` run is now its five searches of the operating point, 24 s of the 41 s run at tt and 1.65 V against 16 s for the transient. Each search needs 500 to 1,100 Newton iterations of dynamic gmin stepping, at about 5 ms each, because the plain Newton search from the guesses fails at every corner, also with guesses for the stage-1 outputs at their expected levels (33 runs tried).
 
 Operating points
 ----------------
