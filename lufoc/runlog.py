@@ -156,7 +156,7 @@ def write_record(folders, path):
                 raise LogError(f"{run.path}: not a clean run, so it can't be the record")
             found[bench] = run
     lines = ["# Fill-in of one clean run of each testbench on the extracted cells at tt,",
-             "# written by python -m lufoc.runlog record. Runs are held to 3 times these counts.", ""]
+             f"# written by python -m lufoc.runlog record. Runs are held to {FILL_IN_FACTOR} times these counts.", ""]
     for bench, run in found.items():
         lines += [f"[{bench}]", f"{run.solver} = {run.fill_in}", ""]
     pathlib.Path(path).write_text("\n".join(lines))
