@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import importlib.util
+import itertools
 import pathlib
 import re
 import shutil
@@ -13,7 +14,7 @@ from lufoc.magic import LayoutError, Rect
 from lufoc.primitives import common_centroid_pair, device_row
 from lufoc.primitives.cascode_mirror import cascode_mirror
 from lufoc.primitives.mim_capacitor import mim_capacitor
-from lufoc.primitives.resistor_ladder import resistor_ladder
+from lufoc.primitives.resistor_ladder import matched_pattern, resistor_ladder
 from lufoc.primitives.unit_current_array import unit_current_array
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -369,12 +370,45 @@ def draw_cell(name, member, part, cache):
     return child
 
 
+def matched_order(name, spec, parts):
+    """The pattern of a ladder whose resistors are matched pairs, from their segment counts.
+
+    matched lists the pairs as two letters each (side p, side n) from the axis
+    outwards, centre names a resistor on their common centroid, and rows the
+    number of rows.
+    """
+    letters = spec["ladder"]
+
+    def count(letter):
+        if letter not in letters:
+            raise LayoutError(f"group {name}: {letter} is not a letter of the ladder")
+        return len(segments(name, letters[letter], parts))
+
+    pairs = []
+    for pair in spec["matched"]:
+        if not isinstance(pair, str) or len(pair) != 2:
+            raise LayoutError(f"group {name}: matched pair {pair!r} must be two letters, side p then side n")
+        pairs.append((pair[0], pair[1], count(pair[0])))
+        if count(pair[1]) != pairs[-1][2]:
+            raise LayoutError(f"group {name}: {letters[pair[0]]} has {pairs[-1][2]} segments and "
+                              f"{letters[pair[1]]} {count(pair[1])}, so they cannot be matched")
+    centre = spec.get("centre")
+    listed = {letter for pair in spec["matched"] for letter in pair} | ({centre} if centre else set())
+    left_out = sorted(set(letters) - listed)
+    if left_out:
+        raise LayoutError(f"group {name}: {', '.join(left_out)} is neither matched nor the centre")
+    try:
+        return matched_pattern(pairs, spec["rows"], None if centre is None else (centre, count(centre)))
+    except LayoutError as error:
+        raise LayoutError(f"group {name}: {error}") from None
+
+
 def draw_ladder(name, spec, parts, cache):
-    pattern = spec["pattern"]
-    if not isinstance(pattern, str):
-        raise LayoutError(f"group {name}: the pattern {pattern!r} must be a string of segment letters")
     if not spec["ladder"]:
         raise LayoutError(f"group {name}: the ladder names no resistor")
+    pattern = matched_order(name, spec, parts) if "matched" in spec else spec["pattern"]
+    if not isinstance(pattern, str):
+        raise LayoutError(f"group {name}: the pattern {pattern!r} must be a string of segment letters")
     ring_net = devices.KINDS[LADDER_KIND].body
     resistors = {}
     sizes = set()
@@ -425,13 +459,14 @@ def layout_tables(folder):
     spec = importlib.util.spec_from_file_location(f"lufoc_layout_{path.parent.name}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    missing = [table for table in TABLES if not hasattr(module, table)]
+    tables = MIRRORED_TABLES if hasattr(module, "ROWS") else TABLES
+    missing = [table for table in tables if not hasattr(module, table)]
     if missing:
         raise LayoutError(f"{path} has no {', '.join(missing)}")
     cell = getattr(module, "CELL", path.parent.name)
     if cell != path.parent.name:
         raise LayoutError(f"{path} draws {cell}, not {path.parent.name}")
-    return [getattr(module, table) for table in TABLES]
+    return tables is MIRRORED_TABLES, [getattr(module, table) for table in tables]
 
 
 def cell_layout(folder, cache):
@@ -444,7 +479,9 @@ def cell_layout(folder, cache):
             raise LayoutError(f"cell {name} places itself, through {' > '.join(BUILDING)}")
         BUILDING.append(name)
         try:
-            return build(name, folder / "schematic.spice.j2", folder / "sizes.toml", *layout_tables(folder), cache)
+            mirror, tables = layout_tables(folder)
+            drawer = build_mirrored if mirror else build
+            return drawer(name, folder / "schematic.spice.j2", folder / "sizes.toml", *tables, cache)
         finally:
             BUILDING.pop()
     return magic.cached(name, draw)
@@ -686,23 +723,47 @@ def clash(one, other):
     return near and abs(one.rect.y0 - other.rect.y0) > 1e-6
 
 
-def build(cell_name, schematic, sizes, groups, left, right, trunks, ports, cache):
-    """The assembled cell of a layout.py's tables."""
+def drawn_groups(cell_name, schematic, sizes, groups, ports, cache):
+    """The parts of the schematic and a cell for each group, with the port order checked."""
     order = subckt_ports(schematic, sizes)
     if order != list(ports):
         raise LayoutError(f"{cell_name}: the port table lists {' '.join(ports)}, and the schematic's subcircuit "
                           f"{' '.join(order)}")
     parts = read_devices(schematic, sizes)
     cells = draw_groups(groups, parts, cache)
-    for group in list(left) + list(right):
-        child = cells[group]
+    for group, child in cells.items():
         width, height = footprint(child)
         print(f"layout: {group:20s} {child.cell:40s} {width:7.2f} x {height:6.2f} um", flush=True)
+    return parts, cells
+
+
+def build(cell_name, schematic, sizes, groups, left, right, trunks, ports, cache):
+    """The assembled cell of a layout.py's tables."""
+    parts, cells = drawn_groups(cell_name, schematic, sizes, groups, ports, cache)
     return assemble(cell_name, cells, left, right, trunks, ports, group_nets(groups, parts, cells))
+
+
+def build_mirrored(cell_name, schematic, sizes, groups, rows, centre, trunks, ports, cache):
+    """The mirrored cell of a layout.py's tables."""
+    parts, cells = drawn_groups(cell_name, schematic, sizes, groups, ports, cache)
+    return mirrored(cell_name, cells, rows, centre, trunks, ports, group_nets(groups, parts, cells))
 
 
 def main(cell_name, folder, groups, left, right, trunks, ports, argv=None):
     """The command line of a cell's layout.py: draw the cell and write its GDS."""
+    return run_main(cell_name, folder, lambda sizes, cache: build(
+        cell_name, pathlib.Path(folder) / "schematic.spice.j2", sizes, groups, left, right, trunks, ports, cache),
+        argv)
+
+
+def main_mirrored(cell_name, folder, groups, rows, centre, trunks, ports, argv=None):
+    """The command line of a mirrored cell's layout.py."""
+    return run_main(cell_name, folder, lambda sizes, cache: build_mirrored(
+        cell_name, pathlib.Path(folder) / "schematic.spice.j2", sizes, groups, rows, centre, trunks, ports, cache),
+        argv)
+
+
+def run_main(cell_name, folder, draw, argv=None):
     folder = pathlib.Path(folder)
     root = folder.parents[1]
     parser = argparse.ArgumentParser(description=f"Draw {cell_name} and write its GDS.")
@@ -712,8 +773,7 @@ def main(cell_name, folder, groups, left, right, trunks, ports, argv=None):
                         help="Magic's work folder")
     arguments = parser.parse_args(argv)
     try:
-        cell = build(cell_name, folder / "schematic.spice.j2", arguments.sizes, groups, left, right, trunks, ports,
-                     root / "build" / "devices")
+        cell = draw(arguments.sizes, root / "build" / "devices")
         box = cell.bbox
         print(f"layout: {cell_name} is {box.width:.2f} x {box.height:.2f} um, {box.width * box.height:.0f} um2; "
               f"building in {arguments.work}", flush=True)
@@ -725,3 +785,508 @@ def main(cell_name, folder, groups, left, right, trunks, ports, argv=None):
     shutil.copyfile(result.gds, arguments.output)
     print(f"layout: wrote {arguments.output}", flush=True)
     return 0
+
+
+# Mirrored cells: side p left of a channel on the vertical axis, side n right of it as its mirror
+# image, and groups of both sides on the axis, with the channel's trunks passing over them
+
+MIRRORED_TABLES = ("GROUPS", "ROWS", "CENTRE", "TRUNKS", "PORTS")
+MET3_SPACING = magic.METALS["met3"].spacing
+BAND_PITCH = VIA2_PAD + MET2_SPACING      # of the metal-2 jogs above a cell placed on the axis
+BAND_MARGIN = 1.0                         # from the jogs to the groups above and below them
+SLACK = 1e-6
+CHANNEL_LIMIT = 200.0                    # from the axis to the outermost trunk
+
+# A mirror image about the vertical axis of each orientation that the left side uses
+MIRRORED = {"N": "FN", "90": "90h"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Slot:
+    net: str
+    x: float
+    side: str     # left, right or centre
+
+
+def trunk_slots(name, centre, trunks, blocked=()):
+    """Every trunk of the channel: singles nearest the axis, then pairs and twins outwards.
+
+    An entry of trunks is a pair (net of side p, net of side n), which puts the
+    two nets at equal distance left and right of the axis, a net, which gets a
+    trunk on each side, or None, an empty slot. The singles of centre take the
+    innermost slots, alternately left and right. Slots whose position left or
+    right of the axis falls within an interval of blocked are passed over.
+    """
+    def free(x):
+        return not any(low < x < high or low < -x < high for low, high in blocked)
+
+    positions = (magic.snap((index + 0.5) * TRUNK_PITCH) for index in range(round(CHANNEL_LIMIT / TRUNK_PITCH)))
+    usable = (x for x in positions if free(x))
+
+    def take():
+        found = next(usable, None)
+        if found is None:
+            raise LayoutError(f"{name}: no room for the trunks within {CHANNEL_LIMIT:g} um of the axis, clear of "
+                              f"the metal 3 of the groups on it")
+        return found
+
+    slots = []
+    x = None
+    for index, net in enumerate(centre):
+        if index % 2 == 0:
+            x = take()
+        slots.append(Slot(net, -x if index % 2 == 0 else x, "centre"))
+    for entry in trunks:
+        x = take()
+        if entry is None:
+            continue
+        if isinstance(entry, str):
+            left, right = entry, entry
+        elif isinstance(entry, (tuple, list)) and len(entry) == 2 and all(isinstance(net, str) for net in entry):
+            left, right = entry
+            if left == right:
+                raise LayoutError(f"{name}: the pair {left}, {right} names one net twice; write it as one net")
+        else:
+            raise LayoutError(f"{name}: trunk entry {entry!r} must be a net, a pair of nets or None")
+        slots += [Slot(left, -x, "left"), Slot(right, x, "right")]
+    nets = [slot.net for slot in slots]
+    for net in nets:
+        magic.net_word(net)
+    entries = list(centre) + [net for entry in trunks if entry is not None
+                              for net in ([entry] if isinstance(entry, str) else entry)]
+    twice = sorted({net for net in entries if entries.count(net) > 1})
+    if twice:
+        raise LayoutError(f"{name}: the trunk tables name {', '.join(twice)} twice")
+
+    # A single never lies beside only one trunk of a pair
+    if centre and trunks and trunks[0] is not None and not isinstance(trunks[0], str):
+        raise LayoutError(f"{name}: the pair {trunks[0][0]}, {trunks[0][1]} lies beside the singles on the axis, "
+                          f"each trunk beside a different net; put a net with a trunk on each side between them")
+    return slots
+
+
+def shapes_on(cell, layer, known=None):
+    """The rectangles of a library cell on one layer, in its own frame, through the cells it places."""
+    known = {} if known is None else known
+    key = (cell.cell, layer)
+    if key not in known:
+        found = []
+        for operation in cell.operations:
+            if operation[0] == "paint" and operation[1] == layer:
+                found.append(operation[2])
+            elif operation[0] == "via" and layer in operation[2]:
+                found.append(operation[2][layer])
+            elif operation[0] == "place" and operation[1] in cell.children:
+                child = cell.children[operation[1]]
+                found += [magic.transform(rect, operation[3], operation[4], operation[5])
+                          for rect in shapes_on(child, layer, known)]
+        known[key] = found
+    return known[key]
+
+
+def rails_of(cell):
+    """The metal-2 rail pieces of a primitive, by net, where a trunk from above may land."""
+    rails = cell.info.get("pieces", cell.info.get("rails"))
+    if rails is None:
+        raise LayoutError(f"{cell.cell} records no rails, so a trunk cannot land on it")
+    return rails
+
+
+def axis_of(cell):
+    """The vertical axis of a group drawn on the channel, in its own frame."""
+    if "axis" in cell.info:
+        return cell.info["axis"]
+    box = cell.bbox
+    return (box.x0 + box.x1) / 2
+
+
+def side_columns(entry):
+    """The columns of one side of a row, from the channel outwards, each a stack of groups, top first.
+
+    A side is a group, None, or a list of columns side by side, where a column
+    is a group or a list of groups one above the other. Groups further out
+    reach the channel with stubs over the groups nearer it.
+    """
+    if entry is None:
+        return []
+    if isinstance(entry, str):
+        return [[entry]]
+    if isinstance(entry, (tuple, list)) and entry:
+        columns = []
+        for column in entry:
+            if isinstance(column, str):
+                columns.append([column])
+            elif isinstance(column, (tuple, list)) and column and all(isinstance(group, str) for group in column):
+                columns.append(list(column))
+            else:
+                raise LayoutError(f"a column of a row's side must be a group or a list of groups, not {column!r}")
+        return columns
+    raise LayoutError(f"a side of a row must be a group, None or a list of columns, not {entry!r}")
+
+
+def row_members(row):
+    """The groups of one row of ROWS, with the side each takes: left, right or axis."""
+    if isinstance(row, str):
+        return [(row, "axis")]
+    if isinstance(row, (tuple, list)) and len(row) == 2:
+        return [(group, side) for entry, side in zip(row, ("left", "right"))
+                for column in side_columns(entry) for group in column]
+    raise LayoutError(f"a row must be a group on the axis or a pair (left side, right side), not {row!r}")
+
+
+def side_layout(cells, entry):
+    """Where each group of one side of a row goes: (group, distance of its channel edge from the
+    side's channel edge, depth of its top below the row's top); and the side's height."""
+    placed = []
+    height = 0.0
+    edge = 0.0
+    previous = []
+    for column in side_columns(entry):
+        if previous:
+            edge += max(footprint(cells[group])[0] for group in previous) + max(
+                gap(cells[one], cells[other]) for one in previous for other in column)
+        depth = 0.0
+        for index, group in enumerate(column):
+            if index:
+                depth += gap(cells[column[index - 1]], cells[group])
+            placed.append((group, magic.snap(edge), magic.snap(depth)))
+            depth += footprint(cells[group])[1]
+        height = max(height, depth)
+        previous = column
+    return placed, height
+
+
+def mirrored(name, cells, rows, centre, trunks, ports, nets=None):
+    """Place the rows of a differential cell, top first, as two mirror images about its vertical axis.
+
+    rows holds, top first, either a group drawn on the axis, over which the
+    trunks pass and land on its metal-2 rails, or a pair (left, right) of
+    groups facing the channel from either side, the right one turned as the
+    mirror image of the left. A cell of the project on the axis takes the last
+    row, and the trunks reach its ports on its top edge through a band of
+    metal-2 jogs. Ports leave at the top edge, as in assemble().
+    """
+    nets = nets or {}
+    placed = [(group, side) for row in rows for group, side in row_members(row)]
+    groups = [group for group, _ in placed]
+    missing = sorted(set(cells) - set(groups))
+    twice = sorted({group for group in groups if groups.count(group) > 1})
+    unknown = sorted(set(groups) - set(cells))
+    if missing or twice or unknown:
+        raise LayoutError(f"{name}: the rows leave out {missing}, repeat {twice}, or name unknown groups {unknown}")
+    on_axis = [group for group, side in placed if side == "axis"]
+    assembled = [group for group in on_axis if turned(cells[group])]
+    if assembled and (len(assembled) > 1 or rows[-1] != assembled[0]):
+        raise LayoutError(f"{name}: a cell on the axis ({', '.join(assembled)}) takes the last row, and only one may")
+
+    # Nets that meet more than one group, or leave the cell, get trunks
+    def own_nets(group):
+        return {nets.get(group, {}).get(own, own) for own in cells[group].ports}
+    count = {}
+    for group in groups:
+        for net in own_nets(group):
+            count[net] = count.get(net, 0) + 1
+    needed = {net for net, number in count.items() if number > 1} | set(ports)
+    # Keep the trunks off the metal 3 of every group that they pass over
+    known = {}
+    blocked = []
+    reach_out = MET3_SPACING + TRUNK_WIDTH / 2
+    for group in on_axis:
+        if group not in assembled:
+            axis = axis_of(cells[group])
+            for rect in shapes_on(cells[group], "met3", known):
+                blocked += [(rect.x0 - axis - reach_out, rect.x1 - axis + reach_out),
+                            (axis - rect.x1 - reach_out, axis - rect.x0 + reach_out)]
+    slots = trunk_slots(name, centre, trunks, blocked)
+    listed = {slot.net for slot in slots}
+    unlisted = sorted(needed - listed)
+    if unlisted:
+        raise LayoutError(f"{name}: the trunk tables have no place for {', '.join(unlisted)}")
+    slots = [slot for slot in slots if slot.net in needed]
+    if not slots:
+        raise LayoutError(f"{name}: no net joins two groups or leaves the cell, so there is nothing to assemble")
+    half = max(abs(slot.x) for slot in slots) + TRUNK_WIDTH / 2
+    reach = {"left": {}, "right": {}}
+    for slot in slots:
+        for side in ("left", "right"):
+            if slot.side in (side, "centre"):
+                reach[side][slot.net] = slot.x
+
+    # Heights of the rows, top first; the cell on the axis leaves room for its band of jogs
+    band = plan_band(name, cells[assembled[0]], nets.get(assembled[0], {}), slots) if assembled else None
+    tops = []
+    top = 0.0
+    for index, row in enumerate(rows):
+        members = [cells[group] for group, _ in row_members(row)]
+        if index:
+            above = [cells[group] for group, _ in row_members(rows[index - 1])]
+            space = max(gap(one, other) for one in above for other in members)
+            if band is not None and row == assembled[0]:
+                space = max(space, band.height + 2 * BAND_MARGIN)
+            top = magic.snap(top - space)
+        tops.append(top)
+        if isinstance(row, str):
+            top -= cells[row].bbox.height
+        else:
+            top -= max(side_layout(cells, entry)[1] for entry in row)
+
+    # Place each group: the left side facing the channel, the right as its image, the rest on the axis
+    instances = {}
+    for row, top in zip(rows, tops):
+        if isinstance(row, str):
+            cell = cells[row]
+            instances[row] = magic.Instance(cell, row, magic.snap(-axis_of(cell)), magic.snap(top - cell.bbox.y1),
+                                            "N")
+            continue
+        for entry, side in zip(row, ("left", "right")):
+            for group, offset, depth in side_layout(cells, entry)[0]:
+                cell = cells[group]
+                bottom = top - depth - footprint(cell)[1]
+                edge = -half - CHANNEL_GAP - offset if side == "left" else half + CHANNEL_GAP + offset
+                turn = orientation(cell, "left") if side == "left" else MIRRORED[orientation(cell, "left")]
+                box = magic.transform(cell.bbox, 0, 0, turn)
+                x = edge - box.x1 if side == "left" else edge - box.x0
+                instances[group] = magic.Instance(cell, group, magic.snap(x), magic.snap(bottom - box.y0), turn)
+
+    cell = magic.Drawing()
+    for group in groups:
+        item = instances[group]
+        instances[group] = cell.instance(item.cell, group, item.x, item.y, item.orientation)
+
+    # Stubs from the groups beside the channel, each to the trunk of its net on its own side or on the axis
+    reach_points = {(slot.net, slot.x): [] for slot in slots}
+    stubs = []
+    for group, side in placed:
+        if side == "axis":
+            continue
+        strays = sorted((own_nets(group) & needed) - set(reach[side]))
+        if strays:
+            raise LayoutError(f"{name}: group {group} on the {side} reaches {', '.join(strays)}, which has no "
+                              f"trunk on its side of the channel")
+        stubs += group_stubs(instances[group], needed, reach[side], side, nets.get(group, {}))
+    for one in stubs:
+        for other in stubs:
+            if one is not other and one.net != other.net and clash(one, other):
+                raise LayoutError(f"{name}: the stubs of {one.net} and {other.net} meet at "
+                                  f"y = {one.rect.y0:.3f} um")
+
+    # A stub from a group further out passes over the groups nearer the channel on metal 2
+    met2 = {}
+    for group, side in placed:
+        if side == "axis":
+            continue
+        instance = instances[group]
+        for stub in stubs:
+            if not stub.rect.touches(instance.bbox) or any(stub.rect.touches(port.rect)
+                                                          for own in instance.nets
+                                                          for port in instance.ports(own)
+                                                          if nets.get(group, {}).get(own, own) == stub.net):
+                continue
+            if group not in met2:
+                met2[group] = [magic.transform(rect, instance.x, instance.y, instance.orientation)
+                               for rect in shapes_on(instance.cell, "met2", known)]
+            for rect in met2[group]:
+                if apart(stub.rect, rect) < MET2_SPACING - SLACK:
+                    raise LayoutError(f"{name}: the stub of {stub.net} passes within {MET2_SPACING} um of metal 2 "
+                                      f"of group {group} at ({rect.x0:.3f}, {rect.y0:.3f}) um")
+    cell.comment("Stubs to the trunks")
+    for stub in stubs:
+        x = reach["left" if stub.side == "left" else "right"][stub.net]
+        cell.rect("met2", stub.rect)
+        if stub.via is not None:
+            cell.via("met2", "met3", x=stub.via[0], y=stub.via[1])
+        y = magic.snap((stub.rect.y0 + stub.rect.y1) / 2)
+        cell.via("met2", "met3", x=x, y=y)
+        reach_points[(stub.net, x)].append(y)
+
+    # Land every trunk of a net on a rail of that net in each group on the axis
+    cell.comment("Landings on the groups on the axis")
+    for group in on_axis:
+        if group in assembled:
+            continue
+        instance = instances[group]
+        rails = {net: [magic.transform(rect, instance.x, instance.y, instance.orientation) for rect in found]
+                 for net, found in rails_of(instance.cell).items()}
+        for own in instance.nets:
+            net = nets.get(group, {}).get(own, own)
+            if net not in needed:
+                continue
+            for slot in slots:
+                if slot.net != net:
+                    continue
+                landing = [rail for rail in rails.get(own, [])
+                           if rail.x0 <= slot.x - VIA2_PAD / 2 + SLACK and rail.x1 >= slot.x + VIA2_PAD / 2 - SLACK
+                           and rail.height >= VIA2_PAD - SLACK]
+                if landing:
+                    rail = max(landing, key=lambda rect: rect.y1)
+                    y = magic.snap((rail.y0 + rail.y1) / 2)
+                    cell.via("met2", "met3", x=slot.x, y=y)
+                    reach_points[(net, slot.x)].append(y)
+                    continue
+
+                # A group without a rail of its ring's net is joined on its ring's top side
+                ring = instance.cell.info.get("ring")
+                if ring is None or own != instance.cell.info.get("ring_net"):
+                    raise LayoutError(f"{name}: the trunk of {net} at x = {slot.x:.3f} um crosses no rail of "
+                                      f"{own} in group {group}")
+                side = magic.transform(ring.info["sides"]["top"], instance.x, instance.y, instance.orientation)
+                y = magic.snap((side.y0 + side.y1) / 2)
+                cell.via("met1", "met3", x=slot.x, y=y)
+                reach_points[(net, slot.x)].append(y)
+
+    # Join the trunks to the ports of a cell on the axis through a band of jogs above it
+    if band is not None:
+        instance = instances[assembled[0]]
+        base = instance.bbox.y1 + BAND_MARGIN
+        cell.comment(f"Jogs to the ports of {assembled[0]}")
+        for jog in band.jogs:
+            port_x = magic.snap(jog.port + instance.x)
+            y = magic.snap(base + jog.track * BAND_PITCH + VIA2_PAD / 2)
+            port_top = instance.bbox.y1
+            if abs(port_x - jog.trunk) < SLACK:
+                reach_points[(jog.net, jog.trunk)].append(port_top - PORT_LENGTH / 2)
+                continue
+            cell.rect("met3", Rect(port_x - TRUNK_WIDTH / 2, port_top - PORT_LENGTH, port_x + TRUNK_WIDTH / 2,
+                                   y + VIA2_PAD / 2))
+            cell.via("met2", "met3", x=port_x, y=y)
+            cell.rect("met2", Rect(min(port_x, jog.trunk) - VIA2_PAD / 2, y - VIA2_PAD / 2,
+                                   max(port_x, jog.trunk) + VIA2_PAD / 2, y + VIA2_PAD / 2))
+            cell.via("met2", "met3", x=jog.trunk, y=y)
+            reach_points[(jog.net, jog.trunk)].append(y)
+
+    # Join the two trunks of every net with one on each side by a jumper above the top row
+    twins = sorted({slot.net for slot in slots if slot.side == "left"}
+                   & {slot.net for slot in slots if slot.side == "right"})
+    highest = max(instance.bbox.y1 for instance in instances.values())
+    jumpers = {}
+    for index, net in enumerate(twins):
+        y = magic.snap(highest + BAND_MARGIN + index * BAND_PITCH + VIA2_PAD / 2)
+        xs = [slot.x for slot in slots if slot.net == net]
+        cell.rect("met2", Rect(min(xs) - VIA2_PAD / 2, y - VIA2_PAD / 2, max(xs) + VIA2_PAD / 2, y + VIA2_PAD / 2))
+        for x in xs:
+            cell.via("met2", "met3", x=x, y=y)
+            reach_points[(net, x)].append(y)
+        jumpers[net] = y
+
+    # Span each trunk over its vias; those of ports run up to the top edge
+    spans = {}
+    for slot in slots:
+        points = reach_points[(slot.net, slot.x)]
+        if not points:
+            raise LayoutError(f"{name}: trunk {slot.net} at x = {slot.x:.3f} um meets no group")
+        low, high = min(points), max(points)
+        if high - low < TRUNK_MINIMUM:
+            middle = (low + high) / 2
+            low, high = middle - TRUNK_MINIMUM / 2, middle + TRUNK_MINIMUM / 2
+        spans[slot] = Rect(slot.x - TRUNK_WIDTH / 2, low - VIA2_PAD / 2, slot.x + TRUNK_WIDTH / 2,
+                           high + VIA2_PAD / 2)
+    inside = [span for slot, span in spans.items() if slot.net not in ports]
+    top = magic.snap_up(magic.bounding([cell.extent(), *inside]).y1 + PORT_MARGIN)
+    ends = {}
+    for slot in slots:
+        if slot.net in ports:
+            trunk = spans[slot]
+            spans[slot] = Rect(trunk.x0, trunk.y0, trunk.x1, top)
+            ends.setdefault(slot.net, []).append(Rect(trunk.x0, top - PORT_LENGTH, trunk.x1, top))
+
+    # Check the trunks against the metal 3 of the groups that they pass over
+    for group in on_axis:
+        if group in assembled:
+            continue
+        instance = instances[group]
+        for rect in shapes_on(instance.cell, "met3", known):
+            rect = magic.transform(rect, instance.x, instance.y, instance.orientation)
+            for slot, span in spans.items():
+                if apart(span, rect) < MET3_SPACING - SLACK:
+                    raise LayoutError(f"{name}: the trunk of {slot.net} passes within {MET3_SPACING} um of metal 3 "
+                                      f"of group {group} at ({rect.x0:.3f}, {rect.y0:.3f}) um")
+    cell.comment("Trunks")
+    for span in spans.values():
+        cell.rect("met3", span)
+
+    # Move the cell so that its box starts at the origin, and label its ports in their order
+    box = cell.extent()
+    moved = magic.Cell(name)
+    moved.extend(cell.moved(-box.x0, -box.y0))
+    for net, (direction, use) in ports.items():
+        for end in ends[net]:
+            moved.add_port(net, "met3", end.move(-box.x0, -box.y0), direction, use)
+    for slot in slots:
+        if slot.net not in ports:
+            trunk = spans[slot].move(-box.x0, -box.y0)
+            moved.label(slot.net, "met3", Rect(trunk.x0, trunk.y1 - PORT_LENGTH, trunk.x1, trunk.y1))
+    kinds = set()
+    for group in groups:
+        kinds |= set(ring_kinds(cells[group]))
+    moved.info.update(groups={group: magic.Instance(item.cell, item.name, magic.snap(item.x - box.x0),
+                                                    magic.snap(item.y - box.y0), item.orientation)
+                              for group, item in instances.items()},
+                      trunks={net: [magic.snap(slot.x - box.x0) for slot in slots if slot.net == net]
+                              for net in unique_nets(slots)},
+                      order=unique_nets(slots), nets=nets, port_edge="top", ring_kinds=frozenset(kinds),
+                      axis=magic.snap(-box.x0), mirrored=True)
+    return moved.finish(Rect(0.0, 0.0, box.width, box.height))
+
+
+def apart(one, other):
+    """The distance between two rectangles, negative where they overlap."""
+    return max(other.x0 - one.x1, one.x0 - other.x1, other.y0 - one.y1, one.y0 - other.y1)
+
+
+def unique_nets(slots):
+    found = []
+    for slot in slots:
+        if slot.net not in found:
+            found.append(slot.net)
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Jog:
+    net: str
+    trunk: float      # x of the parent's trunk
+    port: float       # x of the port in the placed cell's own frame
+    track: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Band:
+    jogs: tuple
+    height: float
+
+
+def plan_band(name, child, own_nets, slots):
+    """The metal-2 jogs from the trunks down to the ports on a cell's top edge, one track each.
+
+    A trunk ends on its jog, and a riser climbs from the port to it, so a
+    trunk that lies over another net's riser must take a higher track.
+    """
+    axis = axis_of(child)
+    to_parent = {own: own_nets.get(own, own) for own in child.ports}
+    jogs = []
+    for own, net in to_parent.items():
+        trunks = [slot.x for slot in slots if slot.net == net]
+        if not trunks:
+            continue
+        ports = [(port.rect.x0 + port.rect.x1) / 2 for port in child.ports[own]]
+        for x in trunks:
+            jogs.append((net, x, min(ports, key=lambda port: abs(port - axis - x))))
+
+    # Order the nets by the trunks that stand over risers of other nets
+    above = {net: set() for net, _, _ in jogs}
+    for net, trunk, _ in jogs:
+        for other, _, port in jogs:
+            if other != net and abs(trunk - (port - axis)) < TRUNK_PITCH - SLACK:
+                above[net].add(other)
+    order = []
+    while above:
+        ready = sorted(net for net, lower in above.items() if not lower - set(order))
+        if not ready:
+            raise LayoutError(f"{name}: the trunks of {', '.join(sorted(above))} stand over each other's "
+                              f"risers, so no order of jogs reaches the ports of {child.cell}")
+        order += ready
+        for net in ready:
+            del above[net]
+    tracks = {net: index for index, net in enumerate(order)}
+    planned = tuple(Jog(net, trunk, port, tracks[net]) for net, trunk, port in jogs)
+    return Band(planned, len(order) * BAND_PITCH)

@@ -177,7 +177,7 @@ ALIASES = {"li": "locali", "met1": "metal1", "met2": "metal2", "met3": "metal3",
 
 ORIENTATIONS = {
     "N": "0", "S": "180", "FN": "h", "FS": "v", "E": "90", "W": "270",
-    "0": "0", "90": "90", "180": "180", "270": "270", "h": "h", "v": "v",
+    "0": "0", "90": "90", "180": "180", "270": "270", "h": "h", "v": "v", "90h": "90h",
 }
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -250,6 +250,7 @@ def transform(rect, x, y, orientation):
     maps = {
         "0": lambda u, v: (u, v), "90": lambda u, v: (v, -u), "180": lambda u, v: (-u, -v),
         "270": lambda u, v: (-v, u), "h": lambda u, v: (-u, v), "v": lambda u, v: (u, -v),
+        "90h": lambda u, v: (-v, -u),
     }
     points = [maps[turn](u, v) for u, v in corners]
     xs, ys = [point[0] for point in points], [point[1] for point in points]

@@ -31,7 +31,9 @@ CLASSES = {"input": "input", "output": "output", "inout": "bidirectional"}
 
 def tables(folder):
     """The tables of a cell folder's layout.py, by the names of assemble()'s arguments."""
-    return dict(zip(("groups", "left", "right", "trunks", "ports"), assembly.layout_tables(folder)))
+    mirror, found = assembly.layout_tables(folder)
+    assert not mirror
+    return dict(zip(("groups", "left", "right", "trunks", "ports"), found))
 
 
 LAYOUT = tables(OTA)
@@ -556,7 +558,7 @@ def test_port_on_another_layer_is_refused():
 
 # Where each orientation places the probe cell's origin
 PLACES = {"N": (0.0, 0.0), "FN": (50.0, 0.0), "90": (20.0, 30.0), "270": (-20.0, 5.0), "S": (70.0, 20.0),
-          "FS": (90.0, 20.0)}
+          "FS": (90.0, 20.0), "90h": (110.0, 30.0)}
 
 
 @pytest.fixture(scope="module")

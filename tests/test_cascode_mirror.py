@@ -227,16 +227,7 @@ def test_cascode_lies_in_its_mirror_units_column(built):
 
 # Matched wiring
 
-# Measured on the mirror row of nfet_one_row drawn alone by device_row, and on both one-row
-# mirrors once their cascode rows take the mirror's wider pitch
-ROW_MISS = pytest.mark.xfail(strict=True, reason="device_row's one-row group leaves mid_a and mid_b 6.3 % apart "
-                                                 "in capacitance before the rows are joined, and at the mirror's "
-                                                 "pitch the cascode drains 4.7 % apart")
-WHOLE = [pytest.param(name, marks=ROW_MISS) if name in ("nfet_one_row", "pfet_one_row") else name
-         for name in MIRRORS]
-
-
-@pytest.mark.parametrize("name", WHOLE)
+@pytest.mark.parametrize("name", MIRRORS)
 def test_both_sides_of_each_pair_see_the_same_wiring(built, name, say):
     misses = outside(built[name]["figures"])
     say(f"{name}: {len(misses)} figures past their tolerance")

@@ -10,11 +10,12 @@ import subprocess
 import time
 import tomllib
 
+import klayout.db as db
 import pytest
 
-from lufoc import devices, kit, magic, netlist
+from lufoc import devices, kit, magic, measure, netlist
 from lufoc.magic import LayoutError, Rect
-from lufoc.primitives.resistor_ladder import BOTTOM, DUMMY, TOP, LadderError, resistor_ladder
+from lufoc.primitives.resistor_ladder import BOTTOM, DUMMY, TOP, LadderError, matched_pattern, resistor_ladder
 
 from netlists import port_labels, read_netlist
 
@@ -33,7 +34,13 @@ SEGMENT_TOLERANCE = 0.005
 GAIN_TOLERANCE = 0.005    # of a gain against the ratio of its segment counts
 CHAIN_TOLERANCE = 0.01    # of a resistor against its count of lone segments
 
-OWN_KEYS = ("gains", "matched")
+# Wiring of a matched ladder
+PITCH_TOLERANCE = magic.GRID
+PAIR_LIMIT = 1.0          # fF, between the capacitance of an end net and of its image
+RESISTOR_BODY = (66, 13)  # poly resistor marker over each segment's body
+METAL3 = measure.METALS["met3"]
+
+OWN_KEYS = ("gains", "matched", "images", "order", "capacitance")
 
 
 def parameters(case):
@@ -146,6 +153,7 @@ class Built:
     build: magic.Build
     violations: list
     netlist: pathlib.Path
+    capacitance: pathlib.Path | None = None
 
 
 @pytest.fixture(scope="module")
@@ -159,8 +167,14 @@ def built(tools, tmp_path_factory, devices_folder, say):
         build = magic.run(cell, folder)
         say(f"{name}: checking with Magic's full DRC")
         violations = magic.drc(cell.cell, folder)
+        capacitance = None
+        if case.get("capacitance"):
+            # Move this netlist aside, since the extraction for LVS writes the same file
+            say(f"{name}: extracting with the wiring's capacitance")
+            netlist = magic.extract(cell.cell, folder, capacitance=True)
+            capacitance = netlist.rename(netlist.with_name(f"{netlist.stem}_capacitance.spice"))
         say(f"{name}: extracting")
-        results[name] = Built(cell, build, violations, magic.extract(cell.cell, folder))
+        results[name] = Built(cell, build, violations, magic.extract(cell.cell, folder), capacitance)
         say(f"{name}: {len(violations)} DRC errors, {time.monotonic() - start:.1f} s")
     return results
 
@@ -241,9 +255,13 @@ def chain_of(cell, letter):
     return [segment for segment in cell.info["segments"] if segment.letter == letter]
 
 
-@pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if "matched" in case])
-def test_matched_resistors_are_wired_as_images(built, name):
-    """In one row the image is mirrored about the middle column, in several it is turned half round."""
+def image_of(case, one, two):
+    """True when resistor two runs backwards to one, its last net the image of one's first."""
+    return case["images"][case["resistors"][one][0]] == case["resistors"][two][1]
+
+
+@pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if "matched" in case and "images" not in case])
+def test_unmirrored_resistors_are_wired_as_images_turned_half_round(built, name):
     cell, case = built[name].cell, LADDERS[name]
     rows = cell.info["rows"]
     last_row, last_column = len(rows) - 1, len(rows[0]) - 1
@@ -252,17 +270,131 @@ def test_matched_resistors_are_wired_as_images(built, name):
         assert len(first) == len(second)
         for segment, image in zip(first, reversed(second)):
             # The image's far end is the match of this one's first net, so entry meets exit
-            if len(rows) == 1:
-                assert (image.row, image.column) == (segment.row, last_column - segment.column)
-                assert segment.entry == other(image.entry), (segment, image)
-            else:
-                assert (image.row, image.column) == (last_row - segment.row, last_column - segment.column)
-                assert segment.entry == image.entry, (segment, image)
+            assert (image.row, image.column) == (last_row - segment.row, last_column - segment.column)
+            assert segment.entry == image.entry, (segment, image)
 
-        # Each end net of a pair has rails of the same count and length as its match
         for net, match in zip(case["resistors"][one], reversed(case["resistors"][two])):
             rails, images = cell.info["rails"][net], cell.info["rails"][match]
             assert sorted(rail.width for rail in rails) == sorted(rail.width for rail in images), (net, match)
+
+
+@pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if "images" in case])
+def test_mirrored_resistors_are_wired_as_images_in_their_own_rows(built, name):
+    cell, case = built[name].cell, LADDERS[name]
+    last_column = len(cell.info["rows"][0]) - 1
+    by_instance = {segment.instance: segment for segment in cell.info["segments"]}
+    for one, two in case["matched"]:
+        backwards = image_of(case, one, two)
+        first = [by_instance[instance] for instance in cell.info["chains"][one]]
+        second = [by_instance[instance] for instance in cell.info["chains"][two]]
+        assert len(first) == len(second)
+
+        # Series order and heads follow the mirror, backwards when the nets say so
+        for segment, image in zip(first, reversed(second) if backwards else second):
+            assert (image.row, image.column) == (segment.row, last_column - segment.column), (segment, image)
+            assert segment.entry == (other(image.entry) if backwards else image.entry), (segment, image)
+
+
+@pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if "images" in case])
+def test_each_rail_has_an_image_of_the_same_count_and_length_in_its_own_channel(built, name):
+    rails = built[name].cell.info["rails"]
+    for net, match in LADDERS[name]["images"].items():
+        assert sorted(rail.width for rail in rails[net]) == sorted(rail.width for rail in rails[match]), (net, match)
+        assert len(rails[net]) == 1, net
+
+
+@pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if "order" in case])
+def test_matched_ladder_is_drawn_in_the_order_of_matched_pattern(name):
+    order = LADDERS[name]["order"]
+    assert matched_pattern(order["pairs"], order["rows"], order.get("centre")) == LADDERS[name]["pattern"]
+
+
+def row_heights(gds, cell):
+    """Middle heights of the rows of segment bodies, read back from the GDS, top row first."""
+    layout, top = measure.read_cell(gds, cell)
+    bodies = list(measure.flat_region(layout, top, RESISTOR_BODY).each())
+    if not bodies:
+        pytest.fail(f"{gds}: no segment body on layer {RESISTOR_BODY}")
+    middles = {round((body.bbox().top + body.bbox().bottom) / 2 * layout.dbu, 4) for body in bodies}
+    heights = sorted(middles, reverse=True)
+    return heights, len(bodies)
+
+
+@pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if "/" in case["pattern"]])
+def test_rows_lie_at_one_pitch_in_the_gds(built, name, say):
+    item, case = built[name], LADDERS[name]
+    heights, count = row_heights(item.build.gds, item.cell.cell)
+    assert len(heights) == case["pattern"].count("/") + 1
+    assert count == sum(len(row) for row in item.cell.info["rows"])
+    pitches = [upper - lower for upper, lower in zip(heights, heights[1:])]
+    say(f"{name}: row pitches {', '.join(f'{pitch:.3f}' for pitch in pitches)} um")
+    assert max(pitches) - min(pitches) <= PITCH_TOLERANCE
+
+
+@pytest.mark.parametrize("pitches", [[15.12, 11.55, 14.61], [15.12, 15.12 + 2 * PITCH_TOLERANCE]])
+def test_pitch_comparison_finds_rows_at_two_pitches(pitches):
+    assert max(pitches) - min(pitches) > PITCH_TOLERANCE
+
+
+def test_row_reader_fails_on_a_gds_without_segments(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("bare")
+    top.shapes(layout.layer(*measure.METALS["met1"])).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(pytest.fail.Exception, match="no segment body"):
+        row_heights(tmp_path / "bare.gds", "bare")
+
+
+def test_row_reader_fails_on_a_missing_gds(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no GDS file"):
+        row_heights(tmp_path / "missing.gds", "ladder")
+
+
+@pytest.mark.parametrize("name", LADDERS)
+def test_ladder_keeps_metal3_out(built, name):
+    item = built[name]
+    layout, top = measure.read_cell(item.build.gds, item.cell.cell)
+    assert measure.flat_region(layout, top, METAL3).is_empty()
+
+
+@pytest.mark.parametrize("name", LADDERS)
+def test_every_rail_spans_the_ladder_to_the_right_edge(built, name):
+    """A trunk that crosses the ladder near its axis can drop a via onto any rail."""
+    cell, case = built[name].cell, LADDERS[name]
+    columns = [segment.x for segment in cell.info["segments"]]
+    axis = (min(columns) + max(columns)) / 2
+    starts = set()
+    for net, rails in cell.info["rails"].items():
+        for rail in rails:
+            assert rail.x1 == cell.bbox.x1, (net, rail)
+            assert rail.x0 < axis - magic.VIA2_PAD, (net, rail)
+            if net != case["ring_net"]:
+                starts.add(rail.x0)
+    assert len(starts) == 1
+
+
+def read_capacitance(netlist, folder):
+    """Total capacitance of each net, with the inline comments that ext2spice adds to floating nets taken off."""
+    text = netlist.read_text()
+    plain = folder / f"{netlist.stem}_plain.spice"
+    plain.write_text(re.sub(r"[ \t]+\$ [^\n]*", "", text))
+    return measure.net_capacitance(plain)
+
+
+@pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if case.get("capacitance")])
+def test_end_nets_of_both_sides_see_the_same_capacitance(built, name, say, tmp_path):
+    found = read_capacitance(built[name].capacitance, tmp_path)
+    for net, match in LADDERS[name]["images"].items():
+        difference = found[net] - found[match]
+        say(f"{name}: {net} {found[net]:.3f} fF, {match} {found[match]:.3f} fF, difference {difference:+.3f} fF")
+        assert abs(difference) <= PAIR_LIMIT, (net, match)
+
+
+def test_capacitance_reader_keeps_a_garbled_card_failing(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(".subckt x a b\nC0 a b 1.0q $ **FLOATING\n.ends\n")
+    with pytest.raises(measure.MeasureError, match="unparsed capacitor"):
+        read_capacitance(netlist, tmp_path)
 
 
 @pytest.mark.parametrize("pattern, side", [("AAB", BOTTOM), ("AAAB", TOP)])

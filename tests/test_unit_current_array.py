@@ -316,7 +316,7 @@ def small_dac_parts():
 
 
 def test_members_lists_every_unit_and_cascode():
-    spec = assembly.layout_tables(SMALL_DAC)[0]["array"]
+    spec = assembly.layout_tables(SMALL_DAC)[1][0]["array"]
     assert assembly.members("array", spec, small_dac_parts()) == [
         "source0", "source1", "source2", "source_ref", "cascode0", "cascode1", "cascode2", "cascode_ref"]
 
@@ -332,7 +332,7 @@ def test_bad_array_group_is_refused(case, tmp_path):
 def small_dac(tools, devices_folder, tmp_path_factory, say):
     """small_dac assembled from its own tables, built by Magic, checked and extracted."""
     folder = tmp_path_factory.mktemp("small_dac")
-    groups, left, right, trunks, ports = assembly.layout_tables(SMALL_DAC)
+    groups, left, right, trunks, ports = assembly.layout_tables(SMALL_DAC)[1]
     cell = assembly.build("small_dac", SMALL_DAC / "schematic.spice.j2", SMALL_DAC / "sizes.toml", groups, left,
                           right, trunks, ports, devices_folder)
     say(f"building small_dac ({cell.bbox.width:.2f} x {cell.bbox.height:.2f} um) in {folder}")

@@ -27,32 +27,37 @@ PORTS = {
     "vss": ("inout", "ground"),
 }
 
-# The two op-amps and stage 2 are placed as signed-off cells. Each ladder keeps its
-# gain resistors on the centroid of their feedback resistors.
+# The two op-amps and stage 2 are placed as signed-off cells. Each ladder holds the
+# resistors of both sides as mirror images, with R_G on the centroid of R_F.
 GROUPS = {
     "opamp_p": {"cell": "opamp_p"},
     "opamp_n": {"cell": "opamp_n"},
     "stage2": {"cell": "ota"},
     "ladder1": {
-        "ladder": {"P": "rf_p", "G": "rg", "N": "rf_n"},
-        "pattern": "PPPPPPPPPGPPPPPPPPPP/NNNNNNNNNNGNNNNNNNNN", "dummies": True,
+        "ladder": {"P": "rf_p", "G": "rg", "N": "rf_n"}, "matched": ["PN"], "centre": "G", "rows": 2,
+        "dummies": True,
     },
     "ladder2": {
-        "ladder": {"T": "r3_p", "P": "r4_p", "U": "r3_n", "N": "r4_n"},
-        "pattern": "PPPPPPPPPPTNNNNNNNNNN/NNNNNNNNNNUPPPPPPPPPP/PPPPPPPPPPUNNNNNNNNNN/NNNNNNNNNNTPPPPPPPPPP",
+        "ladder": {"T": "r3_p", "P": "r4_p", "U": "r3_n", "N": "r4_n"}, "matched": ["TU", "PN"], "rows": 2,
         "dummies": True,
     },
     "cf_p": {"capacitor": "cf_p"},
     "cf_n": {"capacitor": "cf_n"},
 }
 
-# The two columns, top first
-LEFT = ["opamp_p", "opamp_n"]
-RIGHT = ["ladder1", "cf_p", "cf_n", "ladder2", "stage2"]
+# Rows, top first: side p left and side n right, or a group of both sides on the axis
+ROWS = [
+    ("opamp_p", "opamp_n"),
+    ("cf_p", "cf_n"),
+    "ladder1",
+    "ladder2",
+    "stage2",
+]
 
-# Trunks from the left column's side of the channel to the right's
-TRUNKS = ["ibias_p", "ibias_n", "inp", "inn", "fbp", "fbn", "out1p", "out1n", "sump", "sumn", "outp", "outn",
-          "vocm", "ibias_2", "vdd", "vss"]
+# Trunks on the axis, left to right, then pairs and nets with a trunk on each side, outwards
+CENTRE = ["vocm", "ibias_2"]
+TRUNKS = ["vss", ("sump", "sumn"), ("outp", "outn"), "vdd", ("out1p", "out1n"), ("fbp", "fbn"), ("inp", "inn"),
+          ("ibias_p", "ibias_n")]
 
 if __name__ == "__main__":
-    sys.exit(assembly.main(CELL, pathlib.Path(__file__).parent, GROUPS, LEFT, RIGHT, TRUNKS, PORTS))
+    sys.exit(assembly.main_mirrored(CELL, pathlib.Path(__file__).parent, GROUPS, ROWS, CENTRE, TRUNKS, PORTS))

@@ -29,11 +29,12 @@ GROUPS = {
         "pattern": "ABRBA/BARAB", "pairs": ["AB"],
     },
     "drive": {"pair": ["drive_p", "drive_n"], "order": "ABBA"},
-    "sink": {"pair": ["sink_p", "sink_n"], "order": "ABAB/BABA"},
-    "cm_pair": {"pair": ["cm_in", "cm_ref"], "order": "ABAB/BABA"},
+    "sink": {"row": {"A": "sink_p", "B": "sink_n"}, "pattern": "ABABA/BABAB/BABAB/ABABA", "pairs": ["AB"],
+             "dummies": True},
+    "cm_pair": {"row": {"A": "cm_in", "B": "cm_ref"}, "pattern": "A/B/B/A", "pairs": ["AB"], "dummies": True},
     "bias": {
         "row": {"T": "tail", "C": "cm_tail", "I": "bias_diode", "K": "casc_sink"},
-        "pattern": "TCITKTICT/TCITKTICT", "dummies": True,
+        "pattern": "TCKCT/ITDTI/ITDTI/TCKCT", "dummies": True,
     },
     "cm_other": {"row": {"O": "cm_other"}, "pattern": "O", "dummies": False},
     "casc_diode": {"row": {"C": "casc_diode"}, "pattern": "C", "dummies": False},
@@ -41,19 +42,26 @@ GROUPS = {
     "miller_n": {"capacitor": "miller_n"},
     "sense_cap_p": {"capacitor": "sense_cap_p"},
     "sense_cap_n": {"capacitor": "sense_cap_n"},
-    "sense": {
-        "ladder": {"S": "sense_p", "Q": "sense_n"},
-        "pattern": "SSSSSSSSSSSSSSSQQQQQQQQQQQQQQQ/QQQQQQQQQQQQQQQSSSSSSSSSSSSSSS", "dummies": True,
-    },
+    "sense": {"ladder": {"S": "sense_p", "Q": "sense_n"}, "matched": ["SQ"], "rows": 2, "dummies": True},
 }
 
-# The two columns, top first
-LEFT = ["loads", "cm_other", "casc_diode", "drive", "cm_pair", "input_pair", "bias", "sink"]
-RIGHT = ["miller_p", "miller_n", "sense_cap_p", "sense_cap_n", "sense"]
+# Rows, top first: a group of both sides on the axis, or side p left and side n right. The two
+# single devices share a column slot with the sense capacitors.
+ROWS = [
+    ("miller_p", "miller_n"),
+    ([["sense_cap_p", "cm_other"]], [["sense_cap_n", "casc_diode"]]),
+    "loads",
+    "drive",
+    "input_pair",
+    "cm_pair",
+    "bias",
+    "sink",
+    "sense",
+]
 
-# Trunks from the left column's side of the channel to the right's
-TRUNKS = ["casc_bias", "cm_ctrl", "cm_other", "cm_tail", "cm_sense", "vocm", "tail", "ibias", "inp", "inn",
-          "stage_p", "stage_n", "outp", "outn", "vdd", "vss"]
+# Trunks on the axis, left to right, then pairs and nets with a trunk on each side, outwards
+CENTRE = ["cm_ctrl", "casc_bias", "cm_other", "tail", "cm_tail", "cm_sense", "vocm", "ibias"]
+TRUNKS = ["vdd", ("stage_p", "stage_n"), "vss", ("inp", "inn"), ("outp", "outn")]
 
 if __name__ == "__main__":
-    sys.exit(assembly.main(CELL, pathlib.Path(__file__).parent, GROUPS, LEFT, RIGHT, TRUNKS, PORTS))
+    sys.exit(assembly.main_mirrored(CELL, pathlib.Path(__file__).parent, GROUPS, ROWS, CENTRE, TRUNKS, PORTS))

@@ -1,11 +1,13 @@
-"""Devices of a GDS, extracted by Magic"""
+"""Devices and wiring of a GDS, extracted by Magic"""
 
+import collections
 import dataclasses
 import pathlib
 import re
 import shutil
 
-from lufoc import magic
+from lufoc import magic, measure
+from lufoc.check import naming
 
 FLAT = "lufoc_check_flat"
 
@@ -22,13 +24,32 @@ flatten {flat}
 load {flat}
 select top cell
 extract do local
-extract no all
+{options}
 extract all
 for {{set index 1}} {{$index <= [feedback count]}} {{incr index}} {{
     feedback find $index
 }}
+{netlist}
 puts "lufoc: unit [cif scale output]"
 """
+
+DEVICES_ONLY = "extract no all"
+
+# The wiring capacitance of the flattened cell, to the substrate and between
+# nets. Magic's hierarchical extraction gives 1 % to 4 % less capacitance to
+# the substrate on the nets of ia_amp, so the cell is flattened here as well.
+# Every option is set on its own, because Magic 8.3.629 writes coupling
+# capacitors hundreds of times too large after "extract no all".
+PARASITICS = """extract do capacitance
+extract do coupling
+extract do adjust
+extract no length
+extract no resistance"""
+NETLIST = f"""ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o {FLAT}.spice"""
 
 # Magic warns on stderr that it rescaled its units when the GDS holds a point
 # off its grid, such as a label placed at 0.001 um. The warning is let through,
@@ -44,7 +65,9 @@ MERGED = "device missing 1 terminal;"
 FETS = {"msubckt", "mosfet", "asymmetric"}
 RESISTORS = {"rsubckt", "resistor"}
 IGNORED = {"timestamp", "version", "tech", "style", "resistclasses", "parameters", "port", "attr"}
-SEPARATOR = re.compile(r"[./]")
+SPICE_DEVICES = set("xmrdq")
+SPICE_IGNORED = {".subckt", ".ends", ".end", ".global"}
+COMMENT = re.compile(r"\s\$.*$")
 
 
 class ExtractionError(RuntimeError):
@@ -72,40 +95,56 @@ class Device:
         return self.kind in FETS
 
     @property
+    def resistor(self):
+        return self.kind in RESISTORS
+
+    @property
     def size(self):
         return self.model, self.parameters.get("w"), self.parameters.get("l")
 
 
 @dataclasses.dataclass
 class Extraction:
-    """The devices and nets of a flattened cell; unit is microns per Magic unit."""
+    """The devices, nets and wiring capacitors of a flattened cell; unit is microns per Magic unit.
+
+    capacitors is {(net, net): femtofarads} with the two nets sorted, or None
+    when the wiring was not extracted.
+    """
     devices: list
-    names: dict
+    names: naming.Names
     unit: float
+    capacitors: dict | None = None
 
-    def resolve(self, name):
-        """The nets that carry name, as a label of the cell itself or of a cell it places."""
-        return sorted(net for net, names in self.names.items()
-                      if name in names or any(SEPARATOR.split(each)[-1] == name for each in names))
+    def total(self, net):
+        """All wiring capacitance on net, in fF."""
+        return sum(value for pair, value in self.capacitors.items() if net in pair)
+
+    def coupling(self, one, other):
+        return self.capacitors.get(tuple(sorted((one, other))), 0.0)
 
 
-def run_magic(cell, gds, folder):
-    """Flatten cell of gds in Magic and extract it in folder; returns the .ext path and the unit."""
+def run_magic(cell, gds, folder, capacitance=False):
+    """Flatten cell of gds in Magic and extract it in folder; returns the .ext path, the unit and the feedback."""
     try:
         magic.check_name(cell, "cell name")
     except magic.LayoutError as error:
         raise ExtractionError(str(error)) from None
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{FLAT}.ext").unlink(missing_ok=True)
+    for stale in (f"{FLAT}.ext", f"{FLAT}.spice"):
+        (folder / stale).unlink(missing_ok=True)
     shutil.copyfile(gds, folder / "input.gds")
+    script = EXTRACT.format(cell=cell, flat=FLAT, options=PARASITICS if capacitance else DEVICES_ONLY,
+                            netlist=NETLIST if capacitance else "")
     try:
-        text = magic.batch(folder, "check_extract", EXTRACT.format(cell=cell, flat=FLAT), allow=ALLOWED)
+        text = magic.batch(folder, "check_extract", script, allow=ALLOWED)
     except magic.MagicError as error:
         raise ExtractionError(str(error)) from None
     ext = folder / f"{FLAT}.ext"
     if not ext.is_file():
         raise ExtractionError(f"Magic wrote no {ext}")
+    if capacitance and not (folder / f"{FLAT}.spice").is_file():
+        raise ExtractionError(f"Magic wrote no {folder / FLAT}.spice")
 
     feedback = [found[1] for found in map(magic.FEEDBACK.match, text.splitlines()) if found]
     unit = re.search(r"^lufoc: unit (\S+)$", text, re.M)
@@ -174,7 +213,11 @@ def parse_device(number, words):
 
 
 def parse_ext(text):
-    """Devices and net names of a flat .ext file; every line must be understood."""
+    """Devices and net names of a flat .ext file; every line must be understood.
+
+    Returns the devices, with every net given by its first name, and the names
+    of each net with Magic's dots turned into the check's separator.
+    """
     devices = []
     aliases = {}
     scale = False
@@ -200,6 +243,9 @@ def parse_ext(text):
                     aliases[name] = first
             aliases[words[1]] = first
             aliases[words[2]] = first
+        elif keyword == "cap":
+            if len(words) != 4 or measure.femtofarads(words[3]) is None:
+                raise ExtractionError(f"line {number}: cap line needs two nets and a value: {line}")
         elif keyword == "device":
             devices.append(parse_device(number, words))
         else:
@@ -208,25 +254,54 @@ def parse_ext(text):
         raise ExtractionError("the extraction has no scale line")
 
     # Name every net by its first name, and give each device its nets' names
-    names = {}
-    for name, net in aliases.items():
-        names.setdefault(net, set()).add(name)
     for device in devices:
         for net in (device.body, device.gate, *device.terminals):
             if net is not None and net not in aliases:
                 aliases[net] = net
-                names[net] = {net}
+    names = {}
+    for name, net in aliases.items():
+        names.setdefault(net, set()).add(name.replace(naming.FLATTENED, naming.SEPARATOR))
     resolved = [dataclasses.replace(device, body=aliases[device.body],
                                     gate=None if device.gate is None else aliases[device.gate],
                                     terminals=tuple(aliases[net] for net in device.terminals))
                 for device in devices]
-    return resolved, names
+    return resolved, naming.Names(names), aliases
 
 
-def extract(cell, gds, folder):
-    """The devices and nets of cell in gds, flattened and extracted by Magic in folder."""
-    ext, unit, feedback = run_magic(cell, gds, folder)
-    devices, names = parse_ext(ext.read_text())
+def parse_spice(path, text, aliases):
+    """The capacitors of a flat netlist from ext2spice, as {(net, net): fF} on the nets of aliases."""
+    try:
+        cards = measure.cards(path, text)
+    except measure.MeasureError as error:
+        raise ExtractionError(str(error)) from None
+    capacitors = collections.Counter()
+    for number, card in cards:
+        words = COMMENT.sub("", card).split()
+        keyword = words[0].lower()
+        if keyword in SPICE_IGNORED or keyword[0] in SPICE_DEVICES:
+            continue
+        if keyword[0] != "c":
+            raise ExtractionError(f"{path}:{number}: unparsed line of ext2spice: {card}")
+        value = measure.femtofarads(words[3]) if len(words) == 4 else None
+        if value is None or value < 0:
+            raise ExtractionError(f"{path}:{number}: unparsed capacitor: {card}")
+        unknown = [word for word in words[1:3] if word not in aliases]
+        if unknown:
+            raise ExtractionError(f"{path}:{number}: capacitor on {', '.join(unknown)}, which the .ext "
+                                  f"file does not name")
+        capacitors[tuple(sorted(aliases[word] for word in words[1:3]))] += value
+    if not capacitors:
+        raise ExtractionError(f"{path} holds no capacitor")
+    return dict(capacitors)
+
+
+def extract(cell, gds, folder, capacitance=False):
+    """The devices and nets of cell in gds, flattened and extracted by Magic in folder.
+
+    With capacitance, the wiring's capacitors come from ext2spice as well.
+    """
+    ext, unit, feedback = run_magic(cell, gds, folder, capacitance)
+    devices, names, aliases = parse_ext(ext.read_text())
 
     # Only the merged terminals of dummies are expected; any other complaint stops the check
     others = [reason for reason in feedback if reason.strip() != MERGED]
@@ -237,4 +312,8 @@ def extract(cell, gds, folder):
     if len(feedback) != merged:
         raise ExtractionError(f"Magic warned of {len(feedback)} devices with one terminal missing, "
                               f"but {merged} device lines show one")
-    return Extraction(devices, names, unit)
+    capacitors = None
+    if capacitance:
+        netlist = ext.with_suffix(".spice")
+        capacitors = parse_spice(netlist, netlist.read_text(), aliases)
+    return Extraction(devices, names, unit, capacitors)

@@ -5,6 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from lufoc import measure
+from lufoc.check import naming
 
 # SKY130 GDS layers as (layer, datatype)
 DIFF = (65, 20)
@@ -14,6 +15,10 @@ NWELL = (64, 20)
 DNWELL = (64, 18)
 NSDM = (93, 44)
 PSDM = (94, 20)
+POLY_RESISTOR = (66, 13)
+CAPM = (89, 44)
+CAPM2 = (97, 44)
+NAME = 61
 
 METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20),
           "met5": (72, 20)}
@@ -23,6 +28,10 @@ LAYERS = list(METALS)
 
 # Label text on the drawing purpose 5 (Magic) and the pin purpose 16 (other writers)
 LABELS = {metal: [(layer, 5), (layer, 16)] for metal, (layer, _) in METALS.items()}
+
+# A via above a MIM capacitor's top plate joins that plate, not the metal below
+# it, to the metal above
+PLATES = {"via3": ("capm", CAPM, "met3"), "via4": ("capm2", CAPM2, "met4")}
 
 
 class GeometryError(RuntimeError):
@@ -85,25 +94,7 @@ class Layout:
     def gates(self, devices, unit):
         """The gate box of each transistor, found from the lower left corner that Magic gives."""
         gates = (self.region(POLY) & self.region(DIFF)).merged()
-        boxes = {}
-        claimed = {}
-        for device in devices:
-            x, y = (round(value * unit / self.dbu) for value in device.point)
-            hits = list(gates.interacting(db.Region(db.Box(x, y, x + 1, y + 1))).each())
-            where = f"({x * self.dbu:.3f}, {y * self.dbu:.3f}) um"
-            if len(hits) != 1:
-                raise GeometryError(f"Magic's transistor at {where} (.ext line {device.line}) lies on "
-                                    f"{len(hits)} gates of the GDS, not one")
-            polygon = hits[0]
-            if not polygon.is_box():
-                raise GeometryError(f"the gate at {where} is not a rectangle")
-            key = str(polygon)
-            if key in claimed:
-                raise GeometryError(f"the gate at {where} holds two of Magic's transistors "
-                                    f"(.ext lines {claimed[key]} and {device.line})")
-            claimed[key] = device.line
-            boxes[device.line] = self.box(polygon.bbox())
-        return boxes
+        return self.boxes_at(gates, devices, unit, "transistor", "gate")
 
     def taps(self, kind):
         """The merged tap diffusion of a ring kind."""
@@ -131,27 +122,87 @@ class Layout:
         well = self.region(DNWELL)
         return [box for box in boxes if (db.Region(self.to_dbu(box)) - well).count()]
 
-    def net_shapes(self):
-        """Merged metal of every labelled net by layer, as {name: {layer: Region}}.
+    def instance_name(self, element):
+        instance = element.inst()
+        where = f"{instance.cell.name} in {instance.parent_cell.name}"
+        if instance.is_regular_array():
+            raise GeometryError(f"the instance of {where} is an array, whose members have no names")
+        name = instance.property(NAME)
+        if not isinstance(name, str) or not name:
+            raise GeometryError(f"the instance of {where} has no name (GDS property {NAME})")
+        return name
 
-        Every label of the cell and of the cells it places names its net. The
-        metal is connected through the vias from li1 to met5.
+    def check_names(self):
+        """Refuse label texts and instance names that would read as paths."""
+        bad = set()
+        for cell in [self.top.cell_index(), *self.top.called_cells()]:
+            for instance in self.layout.cell(cell).each_inst():
+                name = instance.property(NAME)
+                if isinstance(name, str) and (naming.SEPARATOR in name or naming.FLATTENED in name):
+                    bad.add(f"instance {name}")
+        for index in self.layout.layer_indexes():
+            shapes = self.top.begin_shapes_rec(index)
+            shapes.shape_flags = db.Shapes.STexts
+            for item in shapes.each():
+                text = item.shape().text.string
+                if naming.SEPARATOR in text or naming.FLATTENED in text:
+                    bad.add(f"label {text}")
+        if bad:
+            raise GeometryError(f"names hold {naming.FLATTENED!r} or {naming.SEPARATOR!r}, so their nets could not "
+                                f"be told from paths: {', '.join(sorted(bad)[:8])}")
+
+    def labels(self, metal):
+        """The label texts on metal of the cell and of every cell it places, each named by its path."""
+        texts = db.Texts()
+        for layer in LABELS[metal]:
+            index = self.layout.find_layer(*layer)
+            if index is None:
+                continue
+            shapes = self.top.begin_shapes_rec(index)
+            shapes.shape_flags = db.Shapes.STexts
+            for item in shapes.each():
+                text = item.shape().text.transformed(item.trans())
+                path = [self.instance_name(element) for element in item.path()]
+                text.string = naming.path_of(path + [text.string])
+                texts.insert(text)
+        return texts
+
+    def net_shapes(self):
+        """The labelled nets' merged metal by layer, as (Names, {net: {layer: Region}}).
+
+        A net is named by every label on its metal, each label by its path
+        through the placed cells. The metal is connected through the vias from
+        li1 to met5, and the plates of a MIM capacitor stay apart.
         """
         regions = {name: measure.flat_region(self.layout, self.top, layer)
                    for name, layer in {**METALS, **CUTS}.items()}
         extractor = db.LayoutToNetlist(self.top.name, self.dbu)
-        for name in STACK:
+        for name in METALS:
             extractor.register(regions[name], name)
             extractor.connect(regions[name])
-        for lower, upper in zip(STACK, STACK[1:]):
-            extractor.connect(regions[lower], regions[upper])
+
+        # Join each metal to the next through its vias, and each top plate to the metal above
+        for lower, cut, upper in zip(STACK[::2], STACK[1::2], STACK[2::2]):
+            vias = regions[cut]
+            if cut in PLATES:
+                plate_name, plate_layer, _ = PLATES[cut]
+                plate = measure.flat_region(self.layout, self.top, plate_layer)
+                extractor.register(plate, plate_name)
+                extractor.connect(plate)
+                on_plate = vias & plate
+                extractor.register(on_plate, f"{cut}_plate")
+                extractor.connect(on_plate)
+                extractor.connect(on_plate, plate)
+                extractor.connect(on_plate, regions[upper])
+                vias = vias - plate
+            extractor.register(vias, cut)
+            extractor.connect(vias)
+            extractor.connect(regions[lower], vias)
+            extractor.connect(vias, regions[upper])
+
         label_layers = {}
         for metal in METALS:
-            texts = db.Texts()
-            for layer in LABELS[metal]:
-                index = self.layout.find_layer(*layer)
-                if index is not None:
-                    texts += db.Texts(self.top.begin_shapes_rec(index))
+            texts = self.labels(metal)
             label_layers[metal] = extractor.register(texts, f"{metal}_label")
             extractor.connect(regions[metal], texts)
         extractor.extract_netlist()
@@ -159,13 +210,39 @@ class Layout:
         if circuit is None:
             raise GeometryError(f"the metal of {self.top.name} gave no circuit")
 
-        shapes = {}
+        names, shapes = {}, {}
         for net in circuit.each_net():
-            names = {text.string for index in label_layers.values()
+            found = {text.string for index in label_layers.values()
                      for text in extractor.texts_of_net(net, index).each()}
-            for name in names:
-                found = shapes.setdefault(name, {metal: db.Region() for metal in METALS})
-                for metal in METALS:
-                    found[metal] += extractor.shapes_of_net(net, regions[metal])
-        return {name: {metal: region.merged() for metal, region in layers.items()}
-                for name, layers in shapes.items()}
+            if not found:
+                continue
+            key = net.cluster_id
+            names[key] = found
+            shapes[key] = {metal: extractor.shapes_of_net(net, regions[metal]).merged() for metal in METALS}
+        return naming.Names(names), shapes
+
+    def bodies(self, devices, unit):
+        """The body box of each resistor segment (poly over the poly resistor marker), from Magic's corner."""
+        bodies = (self.region(POLY) & self.region(POLY_RESISTOR)).merged()
+        return self.boxes_at(bodies, devices, unit, "resistor", "resistor body")
+
+    def boxes_at(self, shapes, devices, unit, kind, what):
+        boxes = {}
+        claimed = {}
+        for device in devices:
+            x, y = (round(value * unit / self.dbu) for value in device.point)
+            hits = list(shapes.interacting(db.Region(db.Box(x, y, x + 1, y + 1))).each())
+            where = f"({x * self.dbu:.3f}, {y * self.dbu:.3f}) um"
+            if len(hits) != 1:
+                raise GeometryError(f"Magic's {kind} at {where} (.ext line {device.line}) lies on "
+                                    f"{len(hits)} {what}s of the GDS, not one")
+            polygon = hits[0]
+            if not polygon.is_box():
+                raise GeometryError(f"the {what} at {where} is not a rectangle")
+            key = str(polygon)
+            if key in claimed:
+                raise GeometryError(f"the {what} at {where} holds two of Magic's {kind}s "
+                                    f"(.ext lines {claimed[key]} and {device.line})")
+            claimed[key] = device.line
+            boxes[device.line] = self.box(polygon.bbox())
+        return boxes

@@ -5,18 +5,24 @@ import pathlib
 import re
 import tomllib
 
+from lufoc.check import naming
+
 ORDERS = ("ABBA", "ABAB/BABA")
+LADDER_ORDERS = ("mirror",)
 RINGS = ("ptap", "ntap")
 TERMINALS = ("d", "g", "s")
+ENDS = ("a", "b")
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 SIDE = re.compile(r"[A-Z]\Z")
 NET = re.compile(r"[A-Za-z0-9_<>\[\]:-]+\Z")
 
-TOP_KEYS = {"group", "nets"}
+TOP_KEYS = {"group", "nets", "ladder"}
 GROUP_REQUIRED = ("name", "order", "ring", "dummies", "sides")
 GROUP_OPTIONAL = {"dnwell": False}
-NETS_REQUIRED = ("switching", "quiet")
+NETS_KEYS = ("switching", "quiet", "pairs")
+LADDER_REQUIRED = ("name", "order", "ring", "dummies", "sides")
+LADDER_OPTIONAL = {"centre": None}
 
 
 class IntentError(ValueError):
@@ -45,12 +51,32 @@ class Group:
 class Nets:
     switching: tuple
     quiet: tuple
+    pairs: tuple = ()
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    """One resistor of a ladder, between the nets a and b."""
+    name: str
+    a: str
+    b: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Ladder:
+    name: str
+    order: str
+    ring: str
+    dummies: bool
+    sides: tuple
+    centre: Resistor | None = None
 
 
 @dataclasses.dataclass(frozen=True)
 class Intent:
     groups: tuple
     nets: Nets | None
+    ladders: tuple = ()
 
 
 def read(path):
@@ -70,20 +96,28 @@ def read(path):
 def parse(table):
     unknown = sorted(set(table) - TOP_KEYS)
     if unknown:
-        raise IntentError(f"unknown keys {', '.join(unknown)} (a match.toml holds [[group]] and [nets] only)")
-    groups = table.get("group", [])
-    if not isinstance(groups, list) or not all(isinstance(group, dict) for group in groups):
-        raise IntentError("group must be an array of tables, written [[group]]")
-    parsed = tuple(parse_group(index, group) for index, group in enumerate(groups))
-    names = [group.name for group in parsed]
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise IntentError(f"groups named twice: {', '.join(twice)}")
+        raise IntentError(f"unknown keys {', '.join(unknown)} (a match.toml holds [[group]], [[ladder]] "
+                          f"and [nets] only)")
+    parsed = tuple(parse_group(index, group) for index, group in enumerate(tables(table, "group")))
+    ladders = tuple(parse_ladder(index, ladder) for index, ladder in enumerate(tables(table, "ladder")))
+    for kind, items in (("groups", parsed), ("ladders", ladders)):
+        names = [item.name for item in items]
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise IntentError(f"{kind} named twice: {', '.join(twice)}")
     nets = parse_nets(table["nets"]) if "nets" in table else None
-    if not parsed and nets is None:
-        raise IntentError("declares no group and no nets")
+    if not parsed and not ladders and nets is None:
+        raise IntentError("declares no group, no ladder and no nets")
     claim_once(parsed)
-    return Intent(parsed, nets)
+    claim_resistors(ladders)
+    return Intent(parsed, nets, ladders)
+
+
+def tables(table, key):
+    found = table.get(key, [])
+    if not isinstance(found, list) or not all(isinstance(item, dict) for item in found):
+        raise IntentError(f"{key} must be an array of tables, written [[{key}]]")
+    return found
 
 
 def known_keys(table, required, optional, what):
@@ -97,8 +131,10 @@ def known_keys(table, required, optional, what):
 
 
 def net_name(value, what):
-    if not isinstance(value, str) or not NET.match(value):
-        raise IntentError(f"{what}: net name {value!r} must be letters, digits, _<>[]:- and no dot or slash")
+    """A net's name, or its path through the placed cells with their names joined by slashes."""
+    if not isinstance(value, str) or not all(NET.match(part) for part in value.split(naming.SEPARATOR)):
+        raise IntentError(f"{what}: net name {value!r} must be letters, digits and _<>[]:-, or a path of "
+                          f"such names joined by {naming.SEPARATOR}")
     return value
 
 
@@ -151,20 +187,99 @@ def claim_once(groups):
             owners[key] = f"{side.name} of group {group.name}"
 
 
+def name_list(values, what):
+    if not isinstance(values, list) or not values:
+        raise IntentError(f"{what} must be a list of one net name or more")
+    names = [net_name(name, what) for name in values]
+    if len(set(names)) != len(names):
+        raise IntentError(f"{what} names a net twice")
+    return tuple(names)
+
+
 def parse_nets(table):
     if not isinstance(table, dict):
         raise IntentError("nets must be a table")
-    values = known_keys(table, NETS_REQUIRED, {}, "nets")
-    lists = {}
-    for key in NETS_REQUIRED:
-        names = values[key]
-        if not isinstance(names, list) or not names:
-            raise IntentError(f"nets: {key} must be a list of one net name or more")
-        names = [net_name(name, f"nets {key}") for name in names]
-        if len(set(names)) != len(names):
-            raise IntentError(f"nets: {key} names a net twice")
-        lists[key] = tuple(names)
+    values = known_keys(table, (), dict.fromkeys(NETS_KEYS), "nets")
+    if values["pairs"] is None:
+        missing = [key for key in ("switching", "quiet") if values[key] is None]
+        if missing:
+            raise IntentError(f"nets: missing keys {', '.join(missing)} (without pairs, both switching and "
+                              f"quiet are needed)")
+    elif values["quiet"] is not None and values["switching"] is None:
+        raise IntentError("nets: quiet nets need switching nets to keep clear of")
+    lists = {key: () if values[key] is None else name_list(values[key], f"nets: {key}")
+             for key in ("switching", "quiet")}
     both = sorted(set(lists["switching"]) & set(lists["quiet"]))
     if both:
         raise IntentError(f"nets: {', '.join(both)} cannot be both switching and quiet")
-    return Nets(lists["switching"], lists["quiet"])
+    pairs = () if values["pairs"] is None else parse_pairs(values["pairs"], lists["switching"])
+    return Nets(lists["switching"], lists["quiet"], pairs)
+
+
+def parse_pairs(values, switching):
+    if not isinstance(values, list) or not values:
+        raise IntentError("nets: pairs must be a list of one pair or more, each a list of two net names")
+    pairs = []
+    for value in values:
+        if not isinstance(value, list) or len(value) != 2:
+            raise IntentError(f"nets: pair {value!r} must be a list of two net names")
+        pair = tuple(net_name(name, "nets: pairs") for name in value)
+        if pair[0] == pair[1]:
+            raise IntentError(f"nets: pair {value!r} names one net twice")
+        pairs.append(pair)
+    names = [name for pair in pairs for name in pair]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise IntentError(f"nets: {', '.join(twice)} belongs to two pairs")
+    switched = sorted(set(names) & set(switching))
+    if switched:
+        raise IntentError(f"nets: {', '.join(switched)} cannot be both in a pair and switching")
+    return tuple(pairs)
+
+
+def resistor(name, ends, what):
+    if not isinstance(ends, dict) or set(ends) != set(ENDS):
+        raise IntentError(f"{what} needs exactly the nets a and b, not {ends!r}")
+    a, b = (net_name(ends[key], f"{what} {key}") for key in ENDS)
+    if a == b:
+        raise IntentError(f"{what} has both ends on {a}")
+    return Resistor(name, a, b)
+
+
+def parse_ladder(index, table):
+    label = f"ladder {index + 1}"
+    if isinstance(table.get("name"), str):
+        label = f"ladder {table['name']}"
+    values = known_keys(table, LADDER_REQUIRED, LADDER_OPTIONAL, label)
+    name = values["name"]
+    if not isinstance(name, str) or not NAME.match(name):
+        raise IntentError(f"{label}: name {name!r} must be letters, digits and underscores")
+    if values["order"] not in LADDER_ORDERS:
+        raise IntentError(f"{label}: order {values['order']!r} is not one of {', '.join(LADDER_ORDERS)}")
+    if values["ring"] not in RINGS:
+        raise IntentError(f"{label}: ring {values['ring']!r} is not one of {', '.join(RINGS)}")
+    sides = values["sides"]
+    if not isinstance(sides, dict) or len(sides) != 2:
+        raise IntentError(f"{label}: sides must be a table of exactly two sides")
+    parsed = []
+    for side, ends in sides.items():
+        if not SIDE.match(side):
+            raise IntentError(f"{label}: side {side!r} must be named by one capital letter")
+        parsed.append(resistor(side, ends, f"{label} side {side}"))
+    centre = values["centre"]
+    if centre is not None:
+        centre = resistor("centre", centre, f"{label} centre")
+    return Ladder(name, values["order"], values["ring"], flag(values["dummies"], f"{label} dummies"),
+                  tuple(parsed), centre)
+
+
+def claim_resistors(ladders):
+    # Refuse two resistors with the same ends, which one chain of segments would both match
+    owners = {}
+    for ladder in ladders:
+        for item in (*ladder.sides, *([ladder.centre] if ladder.centre else [])):
+            key = tuple(sorted((item.a, item.b)))
+            if key in owners:
+                raise IntentError(f"{item.name} of ladder {ladder.name} runs between the nets of "
+                                  f"{owners[key]}, so their segments cannot be told apart")
+            owners[key] = f"{item.name} of ladder {ladder.name}"

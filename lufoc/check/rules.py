@@ -5,43 +5,11 @@ import math
 import pathlib
 import tempfile
 
-from lufoc.check import extraction, geometry, intent
+from lufoc.check import extraction, geometry, intent, ladders, naming, pairs
+from lufoc.check.common import (TOLERANCE, CheckError, Unit, Verdict, centroid, dummy_faults, length, point,
+                                rows_of)
 
-TOLERANCE = 0.01          # of the group's extent, between centroids
 NET_SPACING = 2.0         # um between a switching and a quiet net on one layer
-ROW_REACH = 2.0           # times the group's smallest gap, between neighbours of one row
-SLACK = 1e-6              # um, for positions read back from the GDS
-
-
-class CheckError(RuntimeError):
-    """The check could not run, so it gives no verdict."""
-
-
-@dataclasses.dataclass(eq=False)
-class Unit:
-    """One transistor of the layout, with its gate box in microns."""
-    device: extraction.Device
-    gate: geometry.Box
-    side: str | None = None
-
-    @property
-    def center(self):
-        return self.gate.center
-
-
-@dataclasses.dataclass
-class Verdict:
-    """A group's or the nets' verdict; offset and extent in um, between naming the sides that set the offset."""
-    name: str
-    summary: str
-    faults: list
-    offset: float | None = None
-    extent: float | None = None
-    between: str | None = None
-
-    @property
-    def passed(self):
-        return not self.faults
 
 
 @dataclasses.dataclass
@@ -50,6 +18,8 @@ class Report:
     devices: int
     groups: list
     nets: Verdict | None
+    ladders: list = dataclasses.field(default_factory=list)
+    pairs: list = dataclasses.field(default_factory=list)
 
     @property
     def failed(self):
@@ -57,7 +27,7 @@ class Report:
 
     @property
     def verdicts(self):
-        return self.groups + ([self.nets] if self.nets is not None else [])
+        return self.groups + self.ladders + self.pairs + ([self.nets] if self.nets is not None else [])
 
     @property
     def passed(self):
@@ -66,9 +36,15 @@ class Report:
     def group(self, name):
         return next(verdict for verdict in self.groups if verdict.name == f"group {name}")
 
+    def ladder(self, name):
+        return next(verdict for verdict in self.ladders if verdict.name == f"ladder {name}")
+
+    def pair(self, first, second):
+        return next(verdict for verdict in self.pairs if verdict.name == f"pair {first}/{second}")
+
     def lines(self):
         if self.devices is None:
-            found = [f"check: {self.cell}: no groups, so no devices to extract"]
+            found = [f"check: {self.cell}: no groups, ladders or pairs, so no devices to extract"]
         else:
             found = [f"check: {self.cell}: {self.devices} devices extracted by Magic"]
         for verdict in self.verdicts:
@@ -78,34 +54,26 @@ class Report:
         if self.passed:
             found.append(f"check: {self.cell} PASS")
         else:
-            groups = sum(1 for verdict in self.failed if verdict is not self.nets)
-            parts = [f"{groups} group{'s' if groups != 1 else ''}"] if groups else []
+            parts = []
+            for kind, verdicts in (("group", self.groups), ("ladder", self.ladders), ("pair", self.pairs)):
+                count = sum(1 for verdict in verdicts if not verdict.passed)
+                if count:
+                    parts.append(f"{count} {kind}{'s' if count != 1 else ''}")
             if self.nets is not None and not self.nets.passed:
                 parts.append("nets")
             found.append(f"check: {self.cell} FAIL ({', '.join(parts)})")
         return found
 
 
-def length(value):
-    return f"{value:.3f} um"
-
-
 def sides_of(group, extracted, units):
     """Give each transistor of units the side of group whose nets it has; returns the group's units."""
     members = []
     for side in group.sides:
-        nets = {}
-        for key in intent.TERMINALS:
-            name = getattr(side, key)
-            found = extracted.resolve(name)
-            if len(found) > 1:
-                raise CheckError(f"group {group.name}: net {name} labels {len(found)} unconnected nets "
-                                 f"({', '.join(found[:4])})")
-            nets[key] = found[0] if found else None
-        if None in nets.values():
-            missing = [getattr(side, key) for key in intent.TERMINALS if nets[key] is None]
-            raise CheckError(f"group {group.name}: side {side.name} names nets that the layout does not hold: "
-                             f"{', '.join(missing)}")
+        try:
+            nets = {key: extracted.names.find(getattr(side, key), f"group {group.name} side {side.name} {key}")
+                    for key in intent.TERMINALS}
+        except naming.NamingError as error:
+            raise CheckError(str(error)) from None
         wanted = (nets["g"], tuple(sorted((nets["d"], nets["s"]))))
         matched = [unit for unit in units
                    if (unit.device.gate, tuple(sorted(unit.device.terminals))) == wanted]
@@ -119,26 +87,6 @@ def sides_of(group, extracted, units):
             unit.side = side.name
         members += matched
     return members
-
-
-def point(xy):
-    return f"({xy[0]:.3f}, {xy[1]:.3f}) um"
-
-
-def centroid(units):
-    return (sum(unit.center[0] for unit in units) / len(units),
-            sum(unit.center[1] for unit in units) / len(units))
-
-
-def rows_of(members):
-    """The group's rows, bottom first, each left to right; a row holds gates that overlap in y."""
-    rows = []
-    for unit in sorted(members, key=lambda unit: unit.gate.y0):
-        if rows and unit.gate.y0 < max(other.gate.y1 for other in rows[-1]) - SLACK:
-            rows[-1].append(unit)
-        else:
-            rows.append([unit])
-    return [sorted(row, key=lambda unit: unit.center[0]) for row in rows]
 
 
 def centroid_fault(group, members, centre):
@@ -171,50 +119,6 @@ def order_faults(group, rows, members, centre):
     if strays:
         faults.append(f"order: {len(strays)} devices have no device of their own side at their image under "
                       f"a half turn about {point(centre)}: {', '.join(strays[:6])}")
-    return faults
-
-
-def gap(first, second):
-    return max(second.gate.x0 - first.gate.x1, first.gate.x0 - second.gate.x1)
-
-
-def is_dummy(unit):
-    device = unit.device
-    return len({device.gate, *device.terminals}) == 1 or device.gate == device.body
-
-
-def dummy_faults(rows, units, size):
-    """Each row's end on either side must be a dummy of the group's size."""
-    faults = []
-    for index, row in enumerate(rows, 1):
-        low = min(unit.gate.y0 for unit in row)
-        high = max(unit.gate.y1 for unit in row)
-        band = sorted((unit for unit in units if unit.gate.y0 < high - SLACK and unit.gate.y1 > low + SLACK),
-                      key=lambda unit: unit.center[0])
-        first, last = band.index(row[0]), band.index(row[-1])
-
-        # Take the group's smallest gap between neighbours, or the nearest neighbour's for a lone device
-        inner = [gap(band[position], band[position + 1]) for position in range(first, last)]
-        outer = [gap(band[first - 1], band[first])] if first > 0 else []
-        outer += [gap(band[last], band[last + 1])] if last + 1 < len(band) else []
-        gaps = inner or outer
-        if not gaps:
-            faults.append(f"dummies: row {index} holds no device beside the group's own")
-            continue
-        reach = ROW_REACH * max(min(gaps), SLACK)
-
-        for end, step, start in (("left", -1, first), ("right", 1, last)):
-            position = start
-            while 0 <= position + step < len(band):
-                neighbour = band[position + step]
-                if gap(band[position], neighbour) > reach + SLACK or neighbour.device.size != size:
-                    break
-                position += step
-            unit = band[position]
-            if position == start or not is_dummy(unit):
-                what = "the group's own device" if position == start else "an active device"
-                faults.append(f"dummies: row {index} ends on the {end} in {what} at {point(unit.center)}, "
-                              f"not in a dummy of the group's size")
     return faults
 
 
@@ -254,16 +158,25 @@ def judge_group(group, extracted, layout, units):
 
 
 def judge_nets(nets, layout):
-    shapes = layout.net_shapes()
-    for name in (*nets.switching, *nets.quiet):
-        if name not in shapes:
-            raise CheckError(f"nets: {name} labels no metal of the layout")
+    names, shapes = layout.net_shapes()
+    found = {}
+    for kind, listed in (("switching", nets.switching), ("quiet", nets.quiet)):
+        for name in listed:
+            if not names.matches(name):
+                raise CheckError(f"nets: {name} labels no metal of the layout")
+            try:
+                found[name] = shapes[names.find(name, f"nets {kind}")]
+            except naming.NamingError as error:
+                raise CheckError(str(error)) from None
     faults = []
     layers = geometry.LAYERS
     spacing = round(NET_SPACING / layout.dbu)
     for switching in nets.switching:
         for quiet in nets.quiet:
-            one, other = shapes[switching], shapes[quiet]
+            one, other = found[switching], found[quiet]
+            if one is other:
+                faults.append(f"nets: {switching} and {quiet} are one net")
+                continue
             for index, layer in enumerate(layers):
                 if one[layer].is_empty():
                     continue
@@ -287,8 +200,34 @@ def judge_nets(nets, layout):
     return Verdict("nets", summary, faults)
 
 
+def judge_pairs(nets, extracted):
+    """One verdict for each declared pair, from the extracted wiring capacitance."""
+    names = extracted.names
+    try:
+        switching = {name: names.find(name, "nets switching") for name in nets.switching}
+        found = [tuple(names.find(name, f"pair {'/'.join(pair)}") for name in pair) for pair in nets.pairs]
+    except naming.NamingError as error:
+        raise CheckError(str(error)) from None
+    verdicts = []
+    for (first, second), (one, other) in zip(nets.pairs, found):
+        if one == other:
+            raise CheckError(f"pair {first}/{second}: both names are one net of the layout")
+        totals = (extracted.total(one), extracted.total(other))
+        couplings = {name: (extracted.coupling(one, net), extracted.coupling(other, net))
+                     for name, net in switching.items()}
+        verdicts.append(pairs.judge(first, second, totals, couplings))
+    return verdicts
+
+
+def extracted_in(cell, gds, work, capacitance):
+    if work is not None:
+        return extraction.extract(cell, gds, work, capacitance)
+    with tempfile.TemporaryDirectory(prefix="lufoc_check_") as folder:
+        return extraction.extract(cell, gds, folder, capacitance)
+
+
 def check(cell, gds, match, work=None):
-    """Judge the groups and nets of match.toml on cell in gds; returns a Report, or raises CheckError."""
+    """Judge the groups, ladders, pairs and nets of match.toml on cell in gds; returns a Report, or raises CheckError."""
     gds, match = pathlib.Path(gds), pathlib.Path(match)
     try:
         declared = intent.read(match)
@@ -296,21 +235,22 @@ def check(cell, gds, match, work=None):
         raise CheckError(str(error)) from None
     if not gds.is_file():
         raise CheckError(f"no GDS at {gds}")
+    nets = declared.nets
+    paired = nets is not None and bool(nets.pairs)
     try:
         layout = geometry.Layout(gds, cell)
-        groups = []
+        layout.check_names()
+        groups, ladder_verdicts, pair_verdicts = [], [], []
         devices = None
 
-        # Extract only when a group needs the devices
-        if declared.groups:
-            if work is None:
-                with tempfile.TemporaryDirectory(prefix="lufoc_check_") as folder:
-                    extracted = extraction.extract(cell, gds, folder)
-            else:
-                extracted = extraction.extract(cell, gds, work)
-            transistors = [device for device in extracted.devices if device.transistor]
-            gates = layout.gates(transistors, extracted.unit)
+        # Extract only when a group, a ladder or a pair needs the devices
+        if declared.groups or declared.ladders or paired:
+            extracted = extracted_in(cell, gds, work, paired)
             devices = len(extracted.devices)
+            transistors = [device for device in extracted.devices if device.transistor]
+            resistors = [device for device in extracted.devices if device.resistor]
+            gates = layout.gates(transistors, extracted.unit) if declared.groups else {}
+            bodies = layout.bodies(resistors, extracted.unit) if declared.ladders else {}
 
         # Judge each group on fresh units, and refuse a transistor that two groups claim
         claimed = {}
@@ -324,7 +264,23 @@ def check(cell, gds, match, work=None):
                                          f"{claimed[unit.device.line]} and {group.name}")
                     claimed[unit.device.line] = group.name
             groups.append(verdict)
-        nets = judge_nets(declared.nets, layout) if declared.nets is not None else None
+
+        # Judge each ladder the same way, on its resistor segments
+        for ladder in declared.ladders:
+            units = [Unit(device, bodies[device.line]) for device in resistors]
+            wiring = ladders.Wiring(extracted.devices, units)
+            verdict = ladders.judge(ladder, extracted.names, wiring, layout, units)
+            for unit in units:
+                if unit.side is not None:
+                    if unit.device.line in claimed:
+                        raise CheckError(f"a segment at {point(unit.center)} belongs to ladders "
+                                         f"{claimed[unit.device.line]} and {ladder.name}")
+                    claimed[unit.device.line] = ladder.name
+            ladder_verdicts.append(verdict)
+
+        if paired:
+            pair_verdicts = judge_pairs(nets, extracted)
+        spaced = judge_nets(nets, layout) if nets is not None and nets.quiet else None
     except (extraction.ExtractionError, geometry.GeometryError) as error:
         raise CheckError(str(error)) from None
-    return Report(cell, devices, groups, nets)
+    return Report(cell, devices, groups, spaced, ladder_verdicts, pair_verdicts)

@@ -262,8 +262,13 @@ def draw(name, values, ring_kind, cache):
                                magic.snap(unit.y + instances[key].y), unit.orientation)
                         for unit in rows[key].info["units"])
              for key in rows}
+    pieces = {}
+    for key, instance in instances.items():
+        for net, found in rows[key].info["pieces"].items():
+            pieces.setdefault(net, []).extend(piece.move(instance.x, instance.y) for piece in found)
     cell.info.update(
-        mirror=rows["mirror"], cascode=rows["cascode"], instances=instances, joined=placed,
+        mirror=rows["mirror"], cascode=rows["cascode"], instances=instances, joined=placed, pieces=pieces,
+        axis=magic.snap(rows[lower].info["axis"] + instances[lower].x),
         matched=tuple(matched), crossings=crossings, units=units, order=rows["mirror"].info["order"],
         ring_kind=ring_kind, ring_net=ring_net, device=values["device"], w=values["w"], l=values["l"],
         cascode_w=values["cascode_w"], cascode_l=values["cascode_l"])

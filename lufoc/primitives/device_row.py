@@ -484,17 +484,23 @@ class Drawer:
         self.rail_end = magic.snap(max(ends))
 
     def draw_rails(self):
-        """Every rail from the first column to one common end, crossing its partner's where it must."""
+        """Every rail from the first column to one common end, crossing its partner's where it must.
+
+        Rails start over the first column, dummies included, so that a trunk of
+        the parent crossing the group anywhere over its units can land on them.
+        Each piece of metal-2 rail is kept by net for that landing.
+        """
         local, width = self.local, self.rail_width
         end = self.rail_end
-        first = min(column for row in self.order for column, side in enumerate(row) if side != DUMMY)
         start = self.rail_start = magic.snap(
-            self.xs[first] + min(rect.x0 for rect in self.unit.terminals.values()) - (VIA_PAD - self.stub) / 2)
+            self.xs[0] + min(rect.x0 for rect in self.unit.terminals.values()) - (VIA_PAD - self.stub) / 2)
+        self.pieces = {}
         for rail in self.rails:
+            pieces = self.pieces.setdefault(rail.net, [])
             offset = self.crossing.get((rail.group, rail.net))
             mate = self.partner.get((rail.group, rail.net))
             if offset is None and (mate is None or (rail.group, mate) not in self.crossing):
-                local.rect("met2", Rect(start, rail.left, end, rail.left + width))
+                pieces.append(local.rect("met2", Rect(start, rail.left, end, rail.left + width)))
                 continue
 
             # Cross at the centre: the first net of a pair on metal 1, its partner on metal 3
@@ -502,9 +508,9 @@ class Drawer:
             offset = offset if first else self.crossing[(rail.group, mate)]
             at = magic.snap(self.centre + offset)
             low, high = at - CROSS_REACH, at + CROSS_REACH
-            layer, lower = ("met1", "met1") if first else ("met3", "met2")
-            local.rect("met2", Rect(start, rail.left, low + VIA2_PAD / 2, rail.left + width))
-            local.rect("met2", Rect(high - VIA2_PAD / 2, rail.right, end, rail.right + width))
+            layer = "met1" if first else "met3"
+            pieces.append(local.rect("met2", Rect(start, rail.left, low + VIA2_PAD / 2, rail.left + width)))
+            pieces.append(local.rect("met2", Rect(high - VIA2_PAD / 2, rail.right, end, rail.right + width)))
             left_y, right_y = rail.left + width / 2, rail.right + width / 2
             local.wire(layer, [(low, left_y), (at, left_y), (at, right_y), (high, right_y)], width=CROSS_WIDTH)
             for x, y in ((low, left_y), (high, right_y)):
@@ -571,6 +577,8 @@ class Drawer:
                                item.orientation) for item in self.placed),
             rails={net: [Rect(self.rail_start + dx, rail.left + dy, box.x1, rail.left + dy + width)
                          for rail in self.rails if rail.net == net] for net in unique(rail.net for rail in self.rails)},
+            pieces={net: [piece.move(dx, dy) for piece in pieces] for net, pieces in self.pieces.items()},
+            axis=magic.snap(self.centre + dx + (self.unit.bbox.x0 + self.unit.bbox.x1) / 2),
             straps=tuple(height + dy for height in self.strap_heights), device=self.transistor.kind,
             w=self.transistor.w, l=self.transistor.l)
         cell.finish(box)

@@ -1,6 +1,9 @@
 """Ladder of res_xhigh_po segments"""
 
 import dataclasses
+import functools
+import itertools
+import math
 import string
 
 from lufoc import devices, magic
@@ -29,6 +32,11 @@ STUB_OFFSET = magic.snap_up(STRAP_PITCH / 2)
 # Costs of a series link when the heads of a chain are chosen: a strap, a
 # track in one channel, and a link or end net split over two channels
 STRAP_COST, TRACK_COST, SPLIT_COST = 0, 1, 4
+
+# In a mirrored ladder a link also costs its length, so that short links win
+SPAN_COST = 0.05          # per column that a link runs
+FACING_COST = 0.001       # breaks a tie towards entering on the side that faces the middle
+JOINT_LIMIT = 20000       # head choices searched jointly, past which resistors are taken one by one
 
 
 class LadderError(LayoutError):
@@ -120,6 +128,328 @@ def check_resistors(resistors, pattern):
     return checked
 
 
+# Order of matched resistors
+
+SEARCH_WIDTHS = 8          # widths tried past the least one that holds the segments
+KEPT_SPREADS = 30          # row counts kept for each pair, best first
+KEPT_PLANS = 60            # joint row counts tried with the sign search
+NEAREST_SUMS = 5           # per-row centroid sums carried into the choice over rows
+FILL_SHIFTS = 2            # slots by which a fill pair may move in from the row end
+KEPT_CENTRES = 4           # choices of the rows that hold the centre resistor
+
+
+def check_letter(name, letter, used):
+    if not isinstance(letter, str) or len(letter) != 1 or letter not in LETTERS | {DUMMY}:
+        raise LadderError(f"{name}: {letter!r} must be one capital letter")
+    if letter == DUMMY:
+        raise LadderError(f"{name}: {DUMMY} marks a dummy and cannot name a resistor")
+    if letter in used:
+        raise LadderError(f"{name}: letter {letter} is used twice")
+    used.add(letter)
+
+
+def check_count(name, count):
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise LadderError(f"{name}: segment count {count!r} must be a whole number of 1 or more")
+    return count
+
+
+def check_matched(pairs, rows, centre):
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise LadderError(f"rows: {rows!r} must be a whole number of 1 or more")
+    if not isinstance(pairs, (list, tuple)) or not pairs:
+        raise LadderError("pairs: give at least one (letter of side p, letter of side n, segments each)")
+    used = set()
+    checked = []
+    for pair in pairs:
+        if not isinstance(pair, (list, tuple)) or len(pair) != 3:
+            raise LadderError(f"pairs: {pair!r} must be (letter of side p, letter of side n, segments each)")
+        check_letter("pairs", pair[0], used)
+        check_letter("pairs", pair[1], used)
+        count = check_count("pairs", pair[2])
+        if count == 1:
+            raise LadderError(f"pairs: {pair[0]}/{pair[1]} of one segment each cannot have its centroid on the "
+                              f"axis, since a segment and its image never share a column")
+        checked.append((pair[0], pair[1], count))
+    if centre is not None:
+        if not isinstance(centre, (list, tuple)) or len(centre) != 2:
+            raise LadderError(f"centre: {centre!r} must be (letter, segments)")
+        check_letter("centre", centre[0], used)
+        count = check_count("centre", centre[1])
+        if count > 2 * rows:
+            raise LadderError(f"centre: {count} segments of {centre[0]} need more middle columns than {rows} rows "
+                              f"have ({rows} at an odd width, {2 * rows} at an even one)")
+        odd_pairs = [f"{p}/{n}" for p, n, segments in checked if segments % 2]
+        if count > rows and (count % 2 or odd_pairs):
+            reason = f"{count} is odd" if count % 2 else f"{', '.join(odd_pairs)} have an odd count"
+            raise LadderError(f"centre: {count} segments of {centre[0]} need the two middle columns of an even "
+                              f"width, and {reason}")
+        centre = (centre[0], count)
+    total = sum(2 * count for _, _, count in checked) + (centre[1] if centre else 0)
+    named("pairs", devices.unit_count, total)
+    if rows > sum(count for _, _, count in checked):
+        raise LadderError(f"rows: {rows} rows leave a row without a matched segment")
+    return checked, centre
+
+
+def spreads(count, rows, capacity):
+    """Segments of one side in each row, nearest an even spread first."""
+    base = count // rows
+    choices = range(max(0, base - 1), min(capacity, base + 2) + 1)
+    middle = (rows - 1) / 2
+    found = []
+
+    def extend(prefix, left):
+        if len(prefix) == rows:
+            if left == 0:
+                found.append(tuple(prefix))
+            return
+        for value in choices:
+            if value <= left and left - value <= (rows - len(prefix) - 1) * choices[-1]:
+                extend(prefix + [value], left - value)
+
+    extend([], count)
+    found.sort(key=lambda spread: (abs(sum(value * (row - middle) for row, value in enumerate(spread))),
+                                   sum((value - count / rows) ** 2 for value in spread)))
+    return found[:KEPT_SPREADS]
+
+
+@functools.lru_cache(maxsize=None)
+def row_sums(magnitudes):
+    """{sum: (cost, signs)} of the signed magnitudes of one band, with no run of three equal signs.
+
+    A sign of +1 puts the segment of side p right of the axis. The cost counts
+    the changes of side first, so that runs of two keep neighbours strapped,
+    and then adds the size of every running sum from the axis outwards, so
+    that near segments cancel each other.
+    """
+    states = {(0, 0, 0): ((0, 0), ())}
+    for magnitude in magnitudes:
+        following = {}
+        for (total, last, run), ((changes, drift), signs) in states.items():
+            for sign in (-1, 1):
+                length = run + 1 if sign == last else 1
+                if length > 2:
+                    continue
+                key = (total + sign * magnitude, sign, length)
+                cost = (changes + (sign != last and last != 0), drift + abs(total + sign * magnitude))
+                value = (cost, signs + (sign,))
+                if key not in following or value < following[key]:
+                    following[key] = value
+        states = following
+    found = {}
+    for (total, _, _), value in states.items():
+        if total not in found or value < found[total]:
+            found[total] = value
+    return found
+
+
+def rank(entry):
+    """Fewest changes of side, then the least sums, then the nearest cancelling."""
+    size, (changes, drift) = entry[:2]
+    return changes, size, drift
+
+
+def balance(options, rows):
+    """One sum from each row's options, adding to zero, with the least tilt; None when there is none.
+
+    The tilt is the sum's moment about the middle row, the cross term that a
+    gradient in x and y would leave between the two sides.
+    """
+    states = {(0, 0): (0, (0, 0), ())}
+    for row, found in enumerate(options):
+        nearest = sorted(found, key=abs)[:NEAREST_SUMS]
+        following = {}
+        for (total, moment), (size, cost, chosen) in states.items():
+            for value in nearest:
+                key = (total + value, moment + value * (2 * row - rows + 1))
+                added = tuple(one + two for one, two in zip(cost, found[value][0]))
+                entry = (size + abs(value), added, chosen + (value,))
+                if key not in following or rank(entry) < rank(following[key]):
+                    following[key] = entry
+        states = following
+    ends = [(abs(moment), size, cost, chosen) for (total, moment), (size, cost, chosen) in states.items()
+            if total == 0]
+    return min(ends, key=lambda end: (end[0],) + rank(end[1:])) if ends else None
+
+
+def plans(pairs, rows, capacity):
+    """Joint row counts of all pairs that fit each row's capacity, the best first."""
+    choices = [spreads(count, rows, max(capacity)) for _, _, count in pairs]
+    found = []
+
+    def extend(index, used, chosen):
+        if len(found) >= KEPT_PLANS:
+            return
+        if index == len(pairs):
+            if all(value > 0 for value in used):
+                found.append(chosen)
+            return
+        for spread in choices[index]:
+            total = [one + two for one, two in zip(used, spread)]
+            if all(value <= limit for value, limit in zip(total, capacity)):
+                extend(index + 1, total, chosen + (spread,))
+
+    extend(0, [0] * rows, ())
+    return found
+
+
+def arrange(pairs, rows, centre, width):
+    """The best rows of letters at one width, or None.
+
+    Fill pairs sit next to the row ends. Only when no arrangement balances
+    there are they moved inwards, by as few slots as will do.
+    """
+    odd = width % 2 == 1
+    slots = width // 2
+    centre_letter, centre_count = centre if centre else (None, 0)
+    if not odd and (centre_count % 2 or any(count % 2 for _, _, count in pairs)):
+        return None
+    on_axis = centre_count if odd else centre_count // 2
+    if on_axis > rows:
+        return None
+
+    # Keep the rows for the centre whose middle lies nearest the ladder's
+    middle = (rows - 1) / 2
+    centres = sorted(itertools.combinations(range(rows), on_axis),
+                     key=lambda chosen: (abs(sum(chosen) / max(len(chosen), 1) - middle),
+                                         sum(abs(row - middle) for row in chosen)))[:KEPT_CENTRES]
+
+    best = None
+    shifts = sorted(itertools.product(range(FILL_SHIFTS + 1), repeat=rows), key=lambda shift: (sum(shift), shift))
+    for shift in shifts:
+        if best is not None and sum(shift) > sum(best[1]):
+            break
+        for centre_rows in centres:
+            capacity = [slots - (0 if odd or row not in centre_rows else 1) for row in range(rows)]
+            for plan in plans(pairs, rows, capacity):
+                free = []
+                for row in range(rows):
+                    fill = capacity[row] - sum(spread[row] for spread in plan)
+                    if fill == 0 and shift[row]:
+                        break
+                    taken = set(range(slots - fill - shift[row], slots - shift[row]))
+                    if not odd and row in centre_rows:
+                        taken.add(0)
+                    free.append([slot for slot in range(slots) if slot not in taken])
+                else:
+                    found = place(pairs, rows, plan, free, odd)
+                    if found is None:
+                        continue
+                    score, signs = found
+                    weight = sum(sum(spread) for spread in plan)
+                    sides = sum(row * value for spread in plan for row, value in enumerate(spread)) / weight
+                    error = abs(sum(centre_rows) / len(centre_rows) - sides) if centre_rows else 0.0
+                    score = (round(error, 9),) + score
+                    if best is None or score < best[0]:
+                        best = (score, shift, centre_rows, plan, free, signs)
+    if best is None:
+        return None
+
+    # Write the letters, side p left of the axis for a sign of -1
+    _, _, centre_rows, plan, free, signs = best
+    lines = []
+    for row in range(rows):
+        line = [DUMMY] * width
+        if row in centre_rows:
+            if odd:
+                line[slots] = centre_letter
+            else:
+                line[slots - 1] = line[slots] = centre_letter
+        start = 0
+        for (p, n, _), spread, chosen in zip(pairs, plan, signs):
+            for slot, sign in zip(free[row][start:start + spread[row]], chosen[row]):
+                left, right = slots - 1 - slot, slots + slot + (1 if odd else 0)
+                line[left], line[right] = (p, n) if sign < 0 else (n, p)
+            start += spread[row]
+        lines.append("".join(line))
+    return lines
+
+
+def place(pairs, rows, plan, free, odd):
+    """Signs of every pair's segments on its slots, and the arrangement's score; None when a pair cannot balance."""
+    tilt = size = 0
+    cost = (0, 0)
+    spread_error = centroid = 0.0
+    middle = (rows - 1) / 2
+    signs = []
+    for index, (_, _, count) in enumerate(pairs):
+        options = []
+        for row in range(rows):
+            start = sum(plan[before][row] for before in range(index))
+            chosen_slots = free[row][start:start + plan[index][row]]
+            options.append(row_sums(tuple(2 * slot + (2 if odd else 1) for slot in chosen_slots)))
+        chosen = balance(options, rows)
+        if chosen is None:
+            return None
+        tilt += chosen[0]
+        size += chosen[1]
+        cost = tuple(one + two for one, two in zip(cost, chosen[2]))
+        signs.append([options[row][value][1] for row, value in enumerate(chosen[3])])
+        centroid += abs(sum(value * (row - middle) for row, value in enumerate(plan[index]))) / count
+        spread_error += sum((value - count / rows) ** 2 for value in plan[index])
+    return (round(centroid, 9), round(spread_error, 9), tilt) + rank((size, cost)), signs
+
+
+def matched_pattern(pairs, rows, centre=None):
+    """A ladder pattern in which each pair of resistors is a mirror image about the vertical axis.
+
+    pairs holds (letter of side p, letter of side n, segments each), placed
+    from the axis outwards in that order, and centre an optional (letter,
+    segments) of a resistor on the axis. Every row reads backwards as itself
+    with the sides exchanged, the segments of each side have their centroid on
+    the axis, no row holds more than two neighbouring segments of one letter,
+    and D fills only what the widths' parity leaves over. The end dummies are
+    left to the ladder.
+    """
+    pairs, centre = check_matched(pairs, rows, centre)
+    least = 2 * math.ceil(sum(count for _, _, count in pairs) / rows)
+
+    # Take the narrowest width that balances, so the fewest segments
+    for width in range(least, least + 2 * SEARCH_WIDTHS):
+        lines = arrange(pairs, rows, centre, width)
+        if lines is not None:
+            return "/".join(lines)
+    names = ", ".join(f"{p}/{n} of {count}" for p, n, count in pairs)
+    raise LadderError(f"pairs: {names} cannot be placed in {rows} row{'s' * (rows != 1)} with a common centroid")
+
+
+def mirror_of(rows, resistors, ring_net):
+    """(image of each letter, whether each image runs backwards, image of each net), or None.
+
+    A pattern is mirrored when every row reads backwards as itself with the
+    letters exchanged. A resistor and its image run backwards when the image
+    of its first net is the image's last net, as for R_F of the two sides of a
+    feedback ladder. The nets must map one to one, the ring's net onto itself.
+    """
+    letters = {}
+    for line in rows:
+        for one, two in zip(line, reversed(line)):
+            if letters.setdefault(one, two) != two or letters.setdefault(two, one) != one:
+                return None
+    if letters.get(DUMMY, DUMMY) != DUMMY:
+        return None
+
+    # Try every direction of every pair, backwards first
+    pairs = sorted({tuple(sorted((letter, image))) for letter, image in letters.items() if letter != DUMMY})
+    for backwards in itertools.product((True, False), repeat=len(pairs)):
+        nets = {ring_net: ring_net}
+        consistent = True
+        for (one, two), flip in zip(pairs, backwards):
+            first, last = resistors[one]
+            image_first, image_last = resistors[two]
+            ends = [(first, image_last), (last, image_first)] if flip else [(first, image_first), (last, image_last)]
+            for net, image in ends:
+                if nets.setdefault(net, image) != image or nets.setdefault(image, net) != net:
+                    consistent = False
+        if consistent:
+            flips = {}
+            for (one, two), flip in zip(pairs, backwards):
+                flips[one] = flips[two] = flip
+            return {letter: image for letter, image in letters.items() if letter != DUMMY}, flips, nets
+    return None
+
+
 def resistor_ladder(cache=None, *, width, length, pattern, resistors, ring_net, dummies=True):
     """res_xhigh_po segments of one size side by side, those of each resistor in series, as a cell.
 
@@ -129,6 +459,12 @@ def resistor_ladder(cache=None, *, width, length, pattern, resistors, ring_net, 
     head of its first segment on its first net to that of its last on its last
     net. With dummies, every row also gets one at each end. Dummies have both
     heads on ring_net, the net of the p-tap ring.
+
+    When every row reads backwards as itself with the letters exchanged, as
+    matched_pattern writes it, each resistor is wired as the mirror image of
+    its match instead: the series order of each resistor is chosen so that no
+    end net needs rails in two channels, and the rails of the two sides are
+    nested between shields of ring_net.
     """
     segment = named("width", devices.Resistor, None, width, devices.KINDS["xhigh_po"].length[0])
     segment = named("length", devices.Resistor, None, segment.w, length)
@@ -165,10 +501,17 @@ class Drawer:
                 if letter != DUMMY:
                     self.chains.setdefault(letter, []).append((row, column))
 
+        self.mirror = mirror_of(self.rows, resistors, ring_net)
         self.place_columns()
-        self.choose_heads()
+        if self.mirror:
+            self.choose_mirrored_heads()
+        else:
+            self.choose_heads()
         self.plan_wiring()
-        self.assign_tracks()
+        if self.mirror:
+            self.assign_mirrored_tracks()
+        else:
+            self.assign_tracks()
         self.stack_rows()
         self.draw_segments()
         self.draw_wiring()
@@ -241,6 +584,124 @@ class Drawer:
                 self.nets[(row, column, other(entry))] = last if index == len(chain) - 1 else (letter, index)
             seen.setdefault(first, set()).add(self.channel(chain[0][0], entries[0]))
             seen.setdefault(last, set()).add(self.channel(chain[-1][0], other(entries[-1])))
+
+    def image(self, position):
+        row, column = position
+        return row, len(self.rows[row]) - 1 - column
+
+    def orders(self, letter):
+        """Series orders of one resistor's segments: rows down or up, each row either way."""
+        places = self.chains[letter]
+        rows = sorted({row for row, _ in places})
+        found = []
+        for sequence in (rows, rows[::-1]):
+            for leftward in (False, True):
+                for snake in (True, False):
+                    order = []
+                    for index, row in enumerate(sequence):
+                        columns = sorted(column for line, column in places if line == row)
+                        if leftward != (snake and index % 2 == 1):
+                            columns.reverse()
+                        order += [(row, column) for column in columns]
+                    if order not in found:
+                        found.append(order)
+        return found
+
+    def mirrored_link_cost(self, before, after, exit_side, entry_side):
+        last = len(self.rows[0]) - 1
+        if self.channel(before[0], exit_side) != self.channel(after[0], entry_side):
+            return SPLIT_COST + SPAN_COST * (2 * last - before[1] - after[1])
+        if before[0] == after[0] and abs(after[1] - before[1]) == 1 and exit_side == entry_side:
+            return STRAP_COST
+        return TRACK_COST + SPAN_COST * abs(after[1] - before[1])
+
+    def head_options(self, chain):
+        """(cost, first entry, last exit, entries) of the cheapest heads for each pair of end sides."""
+        found = []
+        for start in (BOTTOM, TOP):
+            paths = {start: (0.0, [start])}
+            for before, after in zip(chain, chain[1:]):
+                paths = {side: min(((cost + self.mirrored_link_cost(before, after, other(path[-1]), side),
+                                     path + [side]) for cost, path in paths.values()), key=lambda item: item[0])
+                         for side in (BOTTOM, TOP)}
+            for side, (cost, path) in paths.items():
+                found.append((cost, start, other(side), path))
+        return found
+
+    def imaged(self, letter, order, entries):
+        """The order and entries of the image of a resistor, mirrored about the vertical axis."""
+        if self.mirror[1][letter]:
+            return [self.image(place) for place in reversed(order)], [other(side) for side in reversed(entries)]
+        return [self.image(place) for place in order], list(entries)
+
+    def choose_mirrored_heads(self):
+        """Series order and heads of every resistor, each image wired as the mirror of its resistor.
+
+        A resistor whose first segment comes first in reading order is chosen,
+        and its image follows. The choices of all resistors are searched
+        together for the fewest end nets split over channels, then the
+        cheapest links.
+        """
+        letters, _, _ = self.mirror
+        middle = (len(self.rows) - 1) / 2
+        free = [letter for letter in sorted(self.chains, key=lambda letter: self.chains[letter][0])
+                if self.chains[letter][0] <= self.chains[letters[letter]][0]]
+
+        # Options of each resistor that is no image of an earlier one
+        options = {}
+        for letter in free:
+            facing = TOP if self.chains[letter][0][0] > middle else BOTTOM
+            found = []
+            for order in self.orders(letter):
+                for cost, start, end, entries in self.head_options(order):
+                    chains = {letter: (order, entries)}
+                    if letters[letter] != letter:
+                        chains[letters[letter]] = self.imaged(letter, order, entries)
+                        cost *= 2
+                    found.append((cost + (FACING_COST if start != facing else 0.0), chains))
+            options[letter] = sorted(found, key=lambda item: item[0])
+
+        def ends(chains):
+            found = []
+            for letter, (order, entries) in chains.items():
+                first, last = self.resistors[letter]
+                found.append((first, self.channel(order[0][0], entries[0])))
+                found.append((last, self.channel(order[-1][0], other(entries[-1]))))
+            return found
+
+        # A rail more runs the whole width, and leaves the pair unmatched
+        rail_cost = SPLIT_COST + SPAN_COST * 2 * (len(self.rows[0]) - 1)
+
+        def total(choice):
+            cost, channels = 0.0, {}
+            for item in choice:
+                cost += item[0]
+                for net, channel in ends(item[1]):
+                    if net != self.ring_net:
+                        channels.setdefault(net, set()).add(channel)
+            return cost + rail_cost * sum(len(found) - 1 for found in channels.values())
+
+        if math.prod(len(found) for found in options.values()) <= JOINT_LIMIT:
+            best = min(itertools.product(*options.values()), key=total)
+        else:
+            best = []
+            for letter in free:
+                best.append(min(options[letter], key=lambda item: total(best + [item])))
+
+        self.nets = {}
+        self.entries = {}
+        for row, line in enumerate(self.rows):
+            for column, letter in enumerate(line):
+                if letter == DUMMY:
+                    self.nets[(row, column, TOP)] = self.nets[(row, column, BOTTOM)] = self.ring_net
+        for _, chains in best:
+            for letter, (order, entries) in chains.items():
+                first, last = self.resistors[letter]
+                self.chains[letter] = order
+                for index, ((row, column), entry) in enumerate(zip(order, entries)):
+                    self.entries[(row, column)] = entry
+                    self.nets[(row, column, entry)] = first if index == 0 else (letter, index - 1)
+                    self.nets[(row, column, other(entry))] = last if index == len(order) - 1 else (letter, index)
 
     # Wiring plan
 
@@ -344,17 +805,119 @@ class Drawer:
                 count += 1
             self.tracks[channel] = count
 
+    def image_net(self, net):
+        letters, flips, nets = self.mirror
+        if is_link(net):
+            letter, index = net
+            if flips[letter]:
+                return letters[letter], len(self.chains[letter]) - 2 - index
+            return letters[letter], index
+        return nets.get(net)
+
+    def assign_mirrored_tracks(self):
+        """Tracks of each channel of a mirrored ladder, counted from the lower row or from the only row.
+
+        A link and its image share a track where they do not overlap. Between
+        two rows the links of the lower row come first, then links that meet
+        both rows, the rails, and the links of the upper row. The rails of each
+        pair of image nets are nested about the middle of the rails, and a
+        shield of the ring's net runs on each side of them. Each rail then has
+        either its image or a shield for a neighbour, never a link that runs
+        beside one side only, so both sides see the same coupling.
+        """
+        self.tracks = [0] * self.channels
+        for channel in range(self.channels):
+            mine = [piece for piece in self.pieces if piece.channel == channel]
+            inner = 0 < channel < self.channels - 1
+
+            # Pair each link with its image
+            links = sorted((piece for piece in mine if piece.kind == "link"), key=lambda piece: (piece.x0, piece.x1))
+            groups, grouped = [], set()
+            for piece in links:
+                if id(piece) in grouped:
+                    continue
+                image = self.image_net(piece.net)
+                group = [piece] + [item for item in links
+                                   if item.net == image and item is not piece and id(item) not in grouped][:1]
+                grouped.update(id(item) for item in group)
+                groups.append(group)
+
+            def served(group):
+                sides = {side for piece in group for _, _, side in piece.stubs}
+                return 0 if not inner else 0 if sides == {TOP} else 2 if sides == {BOTTOM} else 1
+
+            # Nest the rails of each pair of image nets
+            rails = sorted((piece for piece in mine if piece.kind == "rail"), key=lambda piece: min(piece.stubs))
+            outer, middle, placed = [], [], set()
+            for piece in rails:
+                if id(piece) in placed:
+                    continue
+                image = next((item for item in rails if item.net == self.image_net(piece.net) and item is not piece),
+                             None)
+                if image is None:
+                    middle.append(piece)
+                    placed.add(id(piece))
+                else:
+                    outer.append((piece, image))
+                    placed.update((id(piece), id(image)))
+            nest = [one for one, _ in outer] + middle + [two for _, two in reversed(outer)]
+
+            used = []
+            for band in range(3):
+                floor = len(used)
+                for group in (group for group in groups if served(group) == band):
+                    self.fit(group, used, floor)
+                if band == 1 and nest:
+                    shields = [Piece(self.ring_net, channel, "ring", [], nest[0].x0, nest[0].x1) for _ in range(2)]
+                    self.pieces.extend(shields)
+                    for piece in [shields[0]] + nest + [shields[1]]:
+                        piece.track = len(used)
+                        used.append([(piece.x0, piece.x1)])
+            for piece in mine:
+                if piece.kind == "ring":
+                    piece.track = len(used)
+                    used.append([(piece.x0, piece.x1)])
+            self.tracks[channel] = len(used)
+
+    @staticmethod
+    def fit(group, used, floor):
+        """Put a link and its image on the first free track from floor, on one track where they do not overlap."""
+        members = sorted(group, key=lambda piece: piece.x0)
+        together = len(members) == 1 or members[1].x0 >= members[0].x1 + TRACK_SPACING - 1e-9
+        for part in ([members] if together else [[piece] for piece in members]):
+            for index in range(floor, len(used) + 1):
+                if index == len(used):
+                    used.append([])
+                spans = used[index]
+                if all(piece.x0 >= x1 + TRACK_SPACING - 1e-9 or piece.x1 <= x0 - TRACK_SPACING + 1e-9
+                       for piece in part for x0, x1 in spans):
+                    spans.extend((piece.x0, piece.x1) for piece in part)
+                    for piece in part:
+                        piece.track = index
+                    break
+
     def stack_rows(self):
-        """Heights of the rows and tracks, from the bottom channel up."""
+        """Heights of the rows and tracks, from the bottom channel up.
+
+        Every channel between two rows is as high as the fullest of them, so
+        the rows lie at one pitch; a channel with fewer tracks centres them.
+        """
         unit = self.unit.bbox
         last = self.channels - 1
+        fullest = max(self.tracks[1:last], default=0)
         self.row_y = [0.0] * len(self.rows)
         base = 0.0
         for channel in range(last, -1, -1):
             count = self.tracks[channel]
-            band = count * TRACK_PITCH - TRACK_SPACING if count else 0.0
             edge = channel in (0, last)
-            height = (band + GAP if count else 0.0) if edge else (band + 2 * GAP if count else ROW_SPACING)
+            if edge:
+                band = count * TRACK_PITCH - TRACK_SPACING if count else 0.0
+                height = band + GAP if count else 0.0
+                shift = 0.0
+            else:
+                band = fullest * TRACK_PITCH - TRACK_SPACING if fullest else 0.0
+                height = band + 2 * GAP if fullest else ROW_SPACING
+                shift = magic.snap((fullest - count) * TRACK_PITCH / 2)
             height = magic.snap_up(height)
             for piece in self.pieces:
                 if piece.channel != channel:
@@ -362,7 +925,7 @@ class Drawer:
                 if channel == last and channel != 0:
                     y0 = base + height - GAP - TRACK_WIDTH - piece.track * TRACK_PITCH
                 else:
-                    y0 = base + GAP + piece.track * TRACK_PITCH
+                    y0 = base + GAP + shift + piece.track * TRACK_PITCH
                 piece.y = magic.snap(y0 + TRACK_WIDTH / 2)
             base = magic.snap(base + height)
             if channel > 0:
@@ -478,10 +1041,11 @@ class Drawer:
 
         segments = tuple(dataclasses.replace(item, x=magic.snap(item.x + dx), y=magic.snap(item.y + dy))
                          for item in self.placed)
-        chains = {letter: tuple(item.instance for item in segments if item.letter == letter)
-                  for letter in self.chains}
+        instances = {(item.row, item.column): item.instance for item in segments}
+        chains = {letter: tuple(instances[place] for place in places) for letter, places in self.chains.items()}
         cell.info.update(
             rows=self.rows, pitch=self.pitch, ring=ring, ring_kind=ring.info["kind"], ring_net=self.ring_net,
             segments=segments, chains=chains, resistors=dict(self.resistors), rails=rails,
+            axis=magic.snap((self.xs[0] + self.xs[-1]) / 2 + (self.unit.bbox.x0 + self.unit.bbox.x1) / 2 + dx),
             device=self.segment.kind, model=self.segment.name, w=self.segment.w, l=self.segment.l)
         cell.finish(box)

@@ -1,7 +1,9 @@
 # Ladders that the tests build, check and extract. The resistors of each matched
-# pair must be wired as images of each other: mirrored about the middle column in
-# one row, turned half round the centre in several. A ladder with gains also has
-# its resistances measured in ngspice; each gain is plus + sum(over) / sum(under).
+# pair must be wired as images of each other. Where every row reads backwards as
+# itself with the letters exchanged, images maps each end net to its match and the
+# image lies in the mirrored column of the same row; otherwise the image is turned
+# half round the centre. A ladder with gains also has its resistances measured in
+# ngspice; each gain is plus + sum(over) / sum(under).
 
 # Stage 1 in one row: R_F(p) of 19 segments, R_G of 2, R_F(n) of 19
 [stage1_row]
@@ -10,6 +12,7 @@ length = 6.74
 pattern = "PPPPPPPPPPPPPPPPPPPGGNNNNNNNNNNNNNNNNNNN"
 resistors = { P = ["out1p", "fbp"], G = ["fbp", "fbn"], N = ["fbn", "out1n"] }
 ring_net = "vss"
+images = { out1p = "out1n", fbp = "fbn" }
 matched = [["P", "N"]]
 gains = [{ name = "G1", over = ["P", "N"], under = ["G"], plus = 1.0, target = 20.0 }]
 
@@ -52,6 +55,7 @@ length = 6.74
 pattern = "BBBBBBBBBBABBBBBBBBBBBBBBBBBBBBABBBBBBBBBBEEEEEEEEEECEEEEEEEEEEEEEEEEEEEECEEEEEEEEEE"
 resistors = { A = ["out1p", "sum_p"], B = ["sum_p", "outn"], C = ["out1n", "sum_n"], E = ["sum_n", "outp"] }
 ring_net = "vss"
+images = { out1p = "out1n", sum_p = "sum_n", outn = "outp" }
 matched = [["B", "E"], ["A", "C"]]
 gains = [{ name = "G2 of the p side", over = ["B"], under = ["A"], plus = 0.0, target = 20.0 },
          { name = "G2 of the n side", over = ["E"], under = ["C"], plus = 0.0, target = 20.0 }]
@@ -104,3 +108,44 @@ pattern = "AB"
 resistors = { A = ["x", "y"], B = ["y", "z"] }
 ring_net = "vss"
 dummies = false
+
+# Ladders in the order of matched_pattern, taken from order. Each row is its own
+# mirror image with the sides exchanged; images maps each end net of side p to
+# its match of side n, and capacitance asks for the wiring's capacitance too.
+
+# Stage 1 of ia_amp in two rows, R_G on the axis
+[stage1_matched]
+width = 1.41
+length = 6.74
+pattern = "DNPPNNPPNNGPPNNPPNNPD/PNNPPNNPPNGPNNPPNNPPN"
+resistors = { P = ["out1p", "fbp"], G = ["fbp", "fbn"], N = ["fbn", "out1n"] }
+ring_net = "vss"
+order = { pairs = [["P", "N", 19]], rows = 2, centre = ["G", 2] }
+images = { out1p = "out1n", fbp = "fbn" }
+matched = [["P", "N"]]
+capacitance = true
+gains = [{ name = "G1", over = ["P", "N"], under = ["G"], plus = 1.0, target = 20.0 }]
+
+# Stage 2 of ia_amp in four rows
+[stage2_matched]
+width = 1.41
+length = 6.74
+pattern = "DNPPNNPPNNPNPPNNPPNNPD/PNNPPNNPPNTUPNNPPNNPPN/PNNPPNNPPNUTPNNPPNNPPN/DNPPNNPPNNPNPPNNPPNNPD"
+resistors = { T = ["out1p", "sump"], P = ["sump", "outn"], U = ["out1n", "sumn"], N = ["sumn", "outp"] }
+ring_net = "vss"
+order = { pairs = [["T", "U", 2], ["P", "N", 40]], rows = 4 }
+images = { out1p = "out1n", sump = "sumn", outn = "outp" }
+matched = [["T", "U"], ["P", "N"]]
+gains = [{ name = "G2 of the p side", over = ["P"], under = ["T"], plus = 0.0, target = 20.0 },
+         { name = "G2 of the n side", over = ["N"], under = ["U"], plus = 0.0, target = 20.0 }]
+
+# Sense resistors of ia_ota_fd in two rows, both ending on cm_sense
+[sense_matched]
+width = 1.41
+length = 6.74
+pattern = "SQQSSQQSSQQSSQQSSQQSSQQSSQQSSQ/QSSQQSSQQSSQQSSQQSSQQSSQQSSQQS"
+resistors = { S = ["outp", "cm_sense"], Q = ["outn", "cm_sense"] }
+ring_net = "vss"
+order = { pairs = [["S", "Q", 30]], rows = 2 }
+images = { outp = "outn", cm_sense = "cm_sense" }
+matched = [["S", "Q"]]

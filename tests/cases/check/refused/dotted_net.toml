@@ -1,4 +1,4 @@
-# A net name with a hierarchy separator
+# A net name with a dot, which the check does not take as a separator
 [[group]]
 name = "pair"
 order = "ABBA"

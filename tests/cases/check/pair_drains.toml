@@ -1,0 +1,3 @@
+# The drains of the two sides, which must see the same wiring
+[nets]
+pairs = [["da", "db"]]

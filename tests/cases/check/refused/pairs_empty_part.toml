@@ -1,0 +1,3 @@
+# A path with an empty part
+[nets]
+pairs = [["pair//da", "db"]]

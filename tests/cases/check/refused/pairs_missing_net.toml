@@ -1,0 +1,3 @@
+# A pair whose second net the layout does not hold
+[nets]
+pairs = [["da", "dz"]]

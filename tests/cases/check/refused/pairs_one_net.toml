@@ -1,0 +1,3 @@
+# A pair of one net
+[nets]
+pairs = [["da", "da"]]

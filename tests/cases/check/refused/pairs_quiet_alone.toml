@@ -1,0 +1,4 @@
+# Quiet nets with no switching net to keep clear of
+[nets]
+pairs = [["da", "db"]]
+quiet = ["ga"]

@@ -1,0 +1,3 @@
+# Pairs given as one string
+[nets]
+pairs = "da db"

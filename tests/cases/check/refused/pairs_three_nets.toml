@@ -1,0 +1,3 @@
+# A pair of three nets
+[nets]
+pairs = [["da", "db", "ga"]]

@@ -1,0 +1,3 @@
+# One net in two pairs
+[nets]
+pairs = [["da", "db"], ["da", "ga"]]

@@ -1,0 +1,3 @@
+# A plain name that both placed pairs hold
+[nets]
+pairs = [["da", "db"]]
