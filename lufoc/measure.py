@@ -321,11 +321,15 @@ def femtofarads(word):
     return float(match[1]) * FEMTOFARADS[match[2].lower()]
 
 
+# ext2spice ends the cards of a floating net with "$ **FLOATING", an inline comment
+INLINE_COMMENT = re.compile(r"[ \t]+\$ .*$")
+
+
 def cards(path, text):
     """(line number, card) of every card, with its continuation lines joined."""
     found = []
     for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
+        line = INLINE_COMMENT.sub("", line).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

@@ -80,10 +80,28 @@ def test_ladder_rule_fails(drawn, layout, rules, tmp_path, say):
     assert rules_broken(verdict) == rules, verdict.faults
 
 
-def test_stage2_of_the_first_amp_fails_pitch_and_r3_rows(drawn, tmp_path, say):
+def test_stage2_of_the_first_amp_fails_r3_rows(drawn, tmp_path, say):
+    # The ladder now pads every channel to one pitch, so the first amp's pitches come back only in the cases below
     report = judged(drawn["four_rows"], STAGE2, tmp_path, say)
-    assert rules_broken(report.ladder("r4")) == ["pitch"], report.lines()
-    assert {"rows", "order", "pitch"} <= set(rules_broken(report.ladder("r3"))), report.lines()
+    assert rules_broken(report.ladder("r4")) == [], report.lines()
+    assert {"rows", "order"} <= set(rules_broken(report.ladder("r3"))), report.lines()
+
+
+def rows_at(*heights):
+    """Rows of one stand-in segment each, at the given heights of their centres."""
+    return [[Unit(None, geometry.Box(0.0, height - 3.37, 1.41, height + 3.37))] for height in heights]
+
+
+@pytest.mark.parametrize("heights, broken", [
+    ((0.0, 15.12, 26.67, 41.28), True),
+    ((0.0, 14.1, 28.2, 42.3), False),
+    ((0.0, 14.1, 28.21), False),
+    ((0.0, 14.1, 28.215), True),
+    ((0.0, 14.115, 28.215), True),
+    ((0.0, 14.1), False),
+])
+def test_rows_must_lie_at_one_pitch(heights, broken):
+    assert bool(ladders.pitch_fault(rows_at(*heights))) == broken
 
 
 def test_stacked_ladder_offset_matches_the_drawn_positions(drawn, tmp_path, say):

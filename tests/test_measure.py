@@ -388,6 +388,19 @@ def test_netlist_that_cannot_be_read_fails(tmp_path, change, error):
         measure.net_capacitance(path)
 
 
+def test_floating_net_comment_is_read_past(tmp_path):
+    path = tmp_path / "floating.spice"
+    path.write_text(".subckt x a b\nC0 a b 1.5f $ **FLOATING\nC1 b 0 0.5f\n.ends\n")
+    assert measure.net_capacitance(path) == pytest.approx({"0": 0.5, "a": 1.5, "b": 2.0})
+
+
+def test_garbled_card_with_a_floating_comment_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt x a b\nC0 a b 1.0q $ **FLOATING\n.ends\n")
+    with pytest.raises(MeasureError, match="unparsed capacitor"):
+        measure.net_capacitance(path)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError, match="no netlist"):
         measure.net_capacitance(tmp_path / "missing.spice")

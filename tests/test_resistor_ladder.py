@@ -373,28 +373,13 @@ def test_every_rail_spans_the_ladder_to_the_right_edge(built, name):
     assert len(starts) == 1
 
 
-def read_capacitance(netlist, folder):
-    """Total capacitance of each net, with the inline comments that ext2spice adds to floating nets taken off."""
-    text = netlist.read_text()
-    plain = folder / f"{netlist.stem}_plain.spice"
-    plain.write_text(re.sub(r"[ \t]+\$ [^\n]*", "", text))
-    return measure.net_capacitance(plain)
-
-
 @pytest.mark.parametrize("name", [name for name, case in LADDERS.items() if case.get("capacitance")])
-def test_end_nets_of_both_sides_see_the_same_capacitance(built, name, say, tmp_path):
-    found = read_capacitance(built[name].capacitance, tmp_path)
+def test_end_nets_of_both_sides_see_the_same_capacitance(built, name, say):
+    found = measure.net_capacitance(built[name].capacitance)
     for net, match in LADDERS[name]["images"].items():
         difference = found[net] - found[match]
         say(f"{name}: {net} {found[net]:.3f} fF, {match} {found[match]:.3f} fF, difference {difference:+.3f} fF")
         assert abs(difference) <= PAIR_LIMIT, (net, match)
-
-
-def test_capacitance_reader_keeps_a_garbled_card_failing(tmp_path):
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text(".subckt x a b\nC0 a b 1.0q $ **FLOATING\n.ends\n")
-    with pytest.raises(measure.MeasureError, match="unparsed capacitor"):
-        read_capacitance(netlist, tmp_path)
 
 
 @pytest.mark.parametrize("pattern, side", [("AAB", BOTTOM), ("AAAB", TOP)])

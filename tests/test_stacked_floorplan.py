@@ -12,7 +12,10 @@ import pytest
 ROOT = pathlib.Path(__file__).parents[1]
 FAULT = ROOT / "tests" / "faults" / "stacked_floorplan.patch"
 CELLS = ("ia_opamp", "ia_ota_fd", "ia_amp")
-PAIRS = ("inp/inn", "fbp/fbn", "out1p/out1n", "sump/sumn", "outp/outn")
+# The stacked op-amps put every stage-1 pair out of balance. The stage-2 pairs of the first
+# floorplan were out of balance through the first ia_ota_fd, which the patch leaves as it is now.
+PAIRS = ("inp/inn", "fbp/fbn", "out1p/out1n")
+REPORTED = PAIRS + ("sump/sumn", "outp/outn")
 VERDICT = re.compile(r"^check: pair (\S+) (PASS|FAIL): ", re.M)
 
 
@@ -62,7 +65,12 @@ def test_stacked_floorplan_fails_the_check(stacked, say):
 
 
 @pytest.mark.parametrize("pair", PAIRS)
-def test_stacked_floorplan_fails_each_pair(stacked, pair):
+def test_stacked_floorplan_fails_each_stage1_pair(stacked, pair):
     _, checked = stacked
     verdicts = dict(VERDICT.findall(checked.stdout))
     assert verdicts.get(pair) == "FAIL", checked.stdout[-3000:]
+
+
+def test_stacked_floorplan_reports_every_pair(stacked):
+    _, checked = stacked
+    assert sorted(dict(VERDICT.findall(checked.stdout))) == sorted(REPORTED), checked.stdout[-3000:]
