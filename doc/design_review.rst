@@ -193,7 +193,7 @@ The first ``ia_opamp`` was measured beyond its own rows, and its faults changed 
 Third review
 ------------
 
-The signal path of commit eabf8e0 was measured beyond its rows a second time, for the cost of its testbenches among other things. The rows below are those that concern the testbenches' operating points and time steps. The figures are from ``signoff sim`` runs of the extracted ``ia_amp`` at the eleven corners of the specification and of the crossings, at the three common modes (33 runs), and from ``signoff run signoff/lufoc.toml``.
+The signal path of commit eabf8e0 was measured beyond its rows a second time, for the cost of its testbenches and for the match of its layout among other things. M1, M2, V2 and V4 concern the testbenches' operating points and time steps, and their figures are from ``signoff sim`` runs of the extracted ``ia_amp`` at the eleven corners of the specification and of the crossings, at the three common modes (33 runs), and from ``signoff run signoff/lufoc.toml``. M3, M4, M5, M10 and M11 concern the layout and the response at the knee of saturation (see Signal path).
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +214,18 @@ The signal path of commit eabf8e0 was measured beyond its rows a second time, fo
    * - V4
      - A fill-in limit of the circuit's own non-zeroes flags correct circuits, such as a 12 by 12 resistor mesh (1,136 against 674).
      - ``benches/fill_in.toml`` records each testbench's fill-in from a clean run at tt, and ``lufoc.runlog`` holds every run to three times it, with its tests in ``tests/test_runlog.py``.
+   * - M3
+     - The pairs of ``ia_amp`` differed by 9 % to 29 % in wiring capacitance (``sump`` 161.2 fF against ``sumn`` 114.6 fF), because the two op-amps were stacked beside one channel and every trunk of the upper one ran 185 um further.
+     - ``ia_amp`` and ``ia_ota_fd`` are drawn as two mirror images about the trunk channel (``lufoc.assembly``, ``tests/test_mirrored.py``). ``cells/ia_amp/match.toml`` declares the five pairs, and ``make check`` holds each within 5 % or 2 fF; the largest difference is now 0.7 fF (``outp``/``outn``). ``tests/test_check_pairs.py`` holds the limits, each pair just inside and just past them in both orders, and 40.7 um of metal 2 added to one net of a pair in a copy of a GDS fails the rule. ``tests/test_stacked_floorplan.py`` puts the stacked floorplan back in a copy of the project, and its three stage-1 pairs fail.
+   * - M4
+     - R_F of side p lay in the top row of its ladder and R_F of side n in the bottom row, 12.6 um apart, and the stage-2 ladder's rows were at 15.12, 11.55 and 14.61 um.
+     - ``matched_pattern`` puts both sides of every matched resistor in every row as mirror images with one centroid, and ``resistor_ladder`` draws all rows at one pitch (``tests/test_matched_pattern.py``, ``tests/test_resistor_ladder.py``). The layout check judges the ladders of ``ia_amp`` (centroids, R_G on the centroid of R_F, rows, order, dummies, pitch, ring), with each rule failed by an altered case in ``tests/test_check_ladders.py``.
+   * - M5
+     - Nets were named by label text, so two placed ``out`` labels would have merged into one net.
+     - The check names a net by its place in the hierarchy (``opamp_p/tail``) and refuses a plain name that two nets carry, listing both (``tests/test_check_naming.py``). The part of M5 on the two plates of a MIM capacitor comes with the hold cells.
+   * - M10
+     - A ramp of 10 mV/ms through the knee of stage 2's saturation showed a dip of 1.72 mV at ss_hot and 1.95 V, which the stepped sweep does not see.
+     - KNEE_RESULT
+   * - M11
+     - ``ia_ota_fd`` had 68 % of its box empty and ``ia_amp`` 65 %.
+     - ``ia_ota_fd`` now folds its long groups into four rows and stacks every group on the axis, and signoff measures 14,743 um2 against 22,470 um2. ``ia_amp`` grew to 110,738 um2 against 89,092 um2, because its two op-amps stand side by side (see Signal path), so its aim of a third less area is not met. The assembly lets short groups share a column slot (``tests/test_mirrored.py``), which ``ia_ota_fd`` uses for its two single devices.

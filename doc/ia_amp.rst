@@ -80,7 +80,9 @@ Note that at 3.3 V the common mode of 1.65 V asks for both outputs at their rail
 Layout
 ------
 
-Both cells are drawn by ``lufoc.assembly`` from the tables of their ``layout.py``. In ``ia_ota_fd`` every matched group is common centroid with dummies at both ends of its rows:
+Both cells are drawn by ``lufoc.assembly`` from the tables of their ``layout.py`` as two mirror images about a vertical axis, with the channel of metal-3 trunks on the axis. A group of one side stands left of the channel and its partner of the other side right of it, turned as its mirror image. A group that holds both sides, such as a common-centroid pair or a ladder, is centred on the axis, and the trunks pass over it on metal 3 and land on its metal-2 rails with a via. The two trunks of each pair of nets lie at equal distance from the axis. A net that is not a pair has a trunk on each side, joined above the top row, or is one of a few single trunks next to the axis, and such a single never lies beside a trunk of a pair.
+
+In ``ia_ota_fd`` every matched group is common centroid with dummies at both ends of its rows. From the top, the cell holds the Miller capacitors, the sense capacitors with the two single devices ``cm_other`` and ``casc_diode`` below them in the same column slot, and then on the axis the groups below.
 
 .. list-table::
    :header-rows: 1
@@ -88,30 +90,98 @@ Both cells are drawn by ``lufoc.assembly`` from the tables of their ``layout.py`
    * - Group
      - Primitive
      - Order
-   * - ``input_pair``
-     - ``common_centroid_pair``
-     - ABAB over BABA
    * - ``loads``
      - ``cascode_mirror``, loads and cascodes in the same columns
      - ABRBA over BARAB, the reference R inside the array
    * - ``drive``
      - ``common_centroid_pair``
      - ABBA
-   * - ``sink``, ``cm_pair``
+   * - ``input_pair``
      - ``common_centroid_pair``
      - ABAB over BABA
+   * - ``cm_pair``
+     - ``device_row``
+     - A, B, B, A in four rows
    * - ``bias``
      - ``device_row``
-     - TCITKTICT in two rows (tail, common-mode tail, reference diode, cascode sink)
+     - TCKCT, ITDTI, ITDTI, TCKCT (tail, common-mode tail, reference diode, cascode sink)
+   * - ``sink``
+     - ``device_row``
+     - ABABA, BABAB, BABAB, ABABA
    * - ``sense``
      - ``resistor_ladder``
-     - 15 S, 15 Q over 15 Q, 15 S
+     - two rows of 30, the two resistors as mirror images
 
-``ia_amp`` places the two op-amps turned by 90 degrees in its left column, so that the ports at their top edges face the channel of trunks, and the two ladders, the two feedback capacitors and ``ia_ota_fd`` (turned by 270 degrees) in the right column. The stage-1 ladder is PPPPPPPPPGPPPPPPPPPP over NNNNNNNNNNGNNNNNNNNN, which puts R_G on the centroid of the two R_F. The stage-2 ladder has four rows of 21 segments, with the two segments of each R3 in the middle column and the R4 of the two sides alternating from row to row. Every row of a ladder ends in a dummy segment at each end, tied to VSS.
+The long groups are folded into four rows, so that every group on the axis is 62 um to 68 um wide. The trunks keep clear of the metal-3 crossovers at the centre of the one-row pairs.
 
-signoff measures 22,470 um2 for ``ia_ota_fd`` and 89,092 um2 for ``ia_amp`` (239.65 um by 371.14 um).
+``ia_amp`` places ``opamp_p`` left of the channel, turned by 90 degrees so that the ports on its top edge face the channel, and ``opamp_n`` right of it as its mirror image. Below them stand the feedback capacitors, one on each side, and on the axis the two ladders and ``ia_ota_fd``, whose ports on its top edge are reached through a band of metal-2 jogs. The channel holds, from the axis outwards, ``vocm`` and ``ibias_2``, then VSS, the pairs ``sump``/``sumn`` and ``outp``/``outn``, VDD and the pairs ``out1p``/``out1n``, ``fbp``/``fbn``, ``inp``/``inn`` and ``ibias_p``/``ibias_n``. Side p of stage 2 (``sump``, ``outp``) lies on the left with the OTA's own side p, and the stage-2 ladder, whose rails run across its whole width, joins R4 of side p to ``outn`` on the right.
 
-The layout check (``make check``) judges ``ia_opamp`` and ``ia_ota_fd`` against their ``match.toml``. ``ia_amp`` has none, because its matched transistors lie in the cells it places, and the check judges transistors only, not the segments of a ladder.
+The resistors of both sides share every row of their ladder. The order is written by ``matched_pattern`` from the segment counts: every row reads backwards as itself with the two sides exchanged, the segments of each side have their centroid on the axis, and no more than two segments of one side stand together. The ladder wires the two sides as mirror images, with the rails of a pair side by side between two VSS shields, and all rows at one pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - Rows (D an extra dummy; each row also ends in a dummy at both ends)
+   * - stage 1, R_F of side p (P) and side n (N), R_G (G)
+     - DNPPNNPPNNGPPNNPPNNPD over PNNPPNNPPNGPNNPPNNPPN
+   * - stage 2, R3 (T, U) and R4 (P, N)
+     - PNNPPNNPPNNPPNNPPNNPTUNPPNNPPNNPPNNPPNNPPN over PNNPPNNPPNNPPNNPPNNPUTNPPNNPPNNPPNNPPNNPPN
+
+With 19 segments on each side, a row of even width cannot put the centroid of one side on the axis, because every column then lies half a pitch off it. The stage-1 ladder is therefore 21 segments wide with R_G in the middle column of both rows, and one row takes 10 segments of each side and the other 9, with a fill dummy at each end. The centroid of R_G then lies one 38th of the row pitch (14.1 um) from that of the two R_F, 0.37 um or 0.95 % of the ladder's extent of 39.2 um, just within the 1 % that the layout check allows.
+
+The wiring capacitance of each pair, from ``make check`` (Magic's extraction of the flattened cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Commit eabf8e0 (fF)
+     - Difference
+     - Commit 1189400 (fF)
+     - Difference
+   * - ``outp`` / ``outn``
+     - 242.0 / 304.3
+     - 20.5 %
+     - 294.1 / 294.9
+     - 0.7 fF (0.3 %)
+   * - ``sump`` / ``sumn``
+     - 161.2 / 114.6
+     - 28.9 %
+     - 134.3 / 134.4
+     - 0.1 fF
+   * - ``out1p`` / ``out1n``
+     - 312.0 / 342.9
+     - 9.0 %
+     - 348.5 / 348.7
+     - 0.3 fF
+   * - ``fbp`` / ``fbn``
+     - 161.8 / 183.9
+     - 12.0 %
+     - 184.2 / 184.4
+     - 0.2 fF
+   * - ``inp`` / ``inn``
+     - 106.3 / 128.6
+     - 17.4 %
+     - 108.1 / 108.1
+     - 0.0 fF
+
+The limit of the check is 5 % of the larger or 2 fF, whichever is larger. ``cells/ia_amp/match.toml`` declares the five pairs and the three matched resistors of the ladders, so ``make check`` holds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Commit eabf8e0
+     - Commit 1189400
+   * - ``ia_ota_fd``
+     - 22,470 um2
+     - 14,743 um2 (71.16 um by 207.18 um)
+   * - ``ia_amp``
+     - 89,092 um2
+     - 110,738 um2 (224.41 um by 493.47 um)
+
+The areas are signoff's figures. ``ia_ota_fd`` lost 34 % of its area. ``ia_amp`` grew by 24 % and misses the aim of a third less: the two ``ia_opamp`` cells alone take 38,336 um2, 65 % of that aim, and side by side they make the cell 224 um wide, while the ladders and ``ia_ota_fd`` below them are 71 um to 85 um wide. A smaller ``ia_amp`` needs a denser ``ia_opamp`` first.
 
 Testbench
 ---------
@@ -145,7 +215,7 @@ The input takes +5 mV, -5 mV and then the sweep from -12 mV to +12 mV in one tra
 Results
 -------
 
-The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted layouts, at the four corners and the common modes 1.35 V, 1.65 V and 1.95 V (the linear range at 1.95 V only). Each gives the worst value and where it was found.
+The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted layouts of commit 1189400, at the four corners and the common modes 1.35 V, 1.65 V and 1.95 V (the linear range at 1.95 V only). Each gives the worst value and where it was found.
 
 .. list-table::
    :header-rows: 1
@@ -160,11 +230,11 @@ The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted l
      - ff_hot, 1.95 V
    * - ``amp_bw1``
      - 75 kHz or more
-     - 78.6 kHz
+     - 78.3 kHz
      - ss_hot, 1.95 V
    * - ``amp_bw2``
      - 75 kHz or more
-     - 108.2 kHz
+     - 110.8 kHz
      - ss_hot, 1.35 V
    * - ``amp_swing``
      - 380 V/V to 420 V/V
@@ -184,9 +254,9 @@ The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted l
      -
    * - ``amp_cm_pm``
      - 60 degrees or more
-     - 64.0 degrees
+     - 62.6 degrees
      - ff_cold, 1.95 V
 
 The input noise is 6.8 uV to 9.3 uV over the corners, the two op-amps' noise in quadrature, and the supply current of ``ia_amp`` is 60 uA to 66 uA, of which stage 2 draws about 27 uA.
 
-The smallest margin is the bandwidth of stage 1 at ss_hot, 78.6 kHz in ``ia_amp`` against 83.7 kHz for one op-amp in the ``opamp`` testbench, because the ladder and the stage-2 input load the stage-1 outputs and feedback nodes more than that testbench's resistors do.
+The smallest margin is the bandwidth of stage 1 at ss_hot, 78.3 kHz in ``ia_amp`` against 83.7 kHz for one op-amp in the ``opamp`` testbench, because the ladder and the stage-2 input load the stage-1 outputs and feedback nodes more than that testbench's resistors do.

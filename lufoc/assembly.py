@@ -732,8 +732,8 @@ def drawn_groups(cell_name, schematic, sizes, groups, ports, cache):
     parts = read_devices(schematic, sizes)
     cells = draw_groups(groups, parts, cache)
     for group, child in cells.items():
-        width, height = footprint(child)
-        print(f"layout: {group:20s} {child.cell:40s} {width:7.2f} x {height:6.2f} um", flush=True)
+        box = child.bbox
+        print(f"layout: {group:20s} {child.cell:40s} {box.width:7.2f} x {box.height:6.2f} um", flush=True)
     return parts, cells
 
 

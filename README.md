@@ -24,13 +24,15 @@ Each primitive is a function that takes its sizes as keyword arguments, draws a 
 | `common_centroid_pair` | built: two matched transistors in ABBA or ABAB/BABA order, with dummies, matched rails and a guard ring |
 | `device_row` | built: unit fingers of one size in the order of a pattern, in one or more rows, with rails, dummies if asked and a guard ring |
 | `cascode_mirror` | built: a mirror and its cascode in one pattern, each row a `device_row` with dummies and matched rails, joined on metal 3 |
-| `resistor_ladder` | built: res_xhigh_po segments side by side with a dummy at both ends of each row, each resistor's segments in series in the pattern's order, and a p-tap ring |
+| `resistor_ladder` | built: res_xhigh_po segments side by side at one row pitch with a dummy at both ends of each row, each resistor's segments in series, and a p-tap ring; `matched_pattern` writes the order of matched pairs as mirror images with a common centroid, and such a ladder is wired as a mirror image |
 | `guard_ring` | built: a closed p-tap or n-tap ring with tap straps between rows |
 | `mim_capacitor` | built: one cap_mim_m3_1 with both plates on metal 2 |
 | `unit_current_array` | built: unit current sources and their cascodes in one half-turn symmetric `cascode_mirror` array, each letter's units in parallel, inside a ring of dummies |
 | MIM pair | planned |
 
 `lufoc.assembly` places the groups of a cell in two columns either side of a channel of metal-3 trunks, one trunk for each net that joins two groups or leaves the cell, and runs the trunk of each port to the cell's top edge, where the port is labelled. A cell's `layout.py` holds only its tables: the groups of its schematic's devices, the order of the two columns, the order of the trunks and the ports. A group is a pair, a row, a cascode mirror, a unit-current array (its letters' unit counts are the schematic's `m`), a ladder of resistor segments (named `PREFIX_1` to `PREFIX_k` in the schematic, in series order), a capacitor, or another cell of the project, which is placed turned so that its ports face the channel.
+
+A differential cell is drawn by the same module as two mirror images about a vertical axis, with the channel on the axis (`assembly.main_mirrored`). Its `layout.py` gives `ROWS` in place of the two columns: each row is either a group of both sides, centred on the axis with the trunks passing over it on metal 3 and landing on its metal-2 rails, or a pair of sides, the right one drawn as the mirror image of the left. A side may hold several columns of groups, those further out reaching the channel over the nearer ones. `TRUNKS` lists the trunks from the axis outwards, each a pair of nets at equal distance from the axis or a net with one trunk on each side, and `CENTRE` the few single trunks nearest the axis. A cell of the project on the axis takes the last row and is joined through jogs to the ports on its top edge. `ia_ota_fd` and `ia_amp` are drawn this way.
 
 ## Drawing your own cell
 
@@ -90,6 +92,6 @@ The `opamp` testbench measures the op-amp's loops, noise and linear range at eve
 
 ## Layout check
 
-`make check` (part of `make`) runs `python -m lufoc.check` on every cell that has a `cells/NAME/match.toml`. The check reads the cell's GDS alone: Magic extracts its devices with their positions and nets, and KLayout reads its tap, well and metal layers. It fails a matched group whose sides' centroids lie more than 1 % of the group's extent apart, whose rows are not symmetric as its declared order asks (ABBA: each row reads the same backwards; ABAB/BABA: a half turn maps the group onto itself), whose rows lack a dummy at either end, or that no closed tap ring of the declared kind surrounds. It also holds devices declared in deep n-well and keeps declared switching nets clear of quiet ones. You write `match.toml` from the schematic, in the format that `doc/layout_check.rst` describes. The fault `mirror_side_by_side` in `signoff/lufoc.toml` draws the load mirror of `ia_ota_fd` side by side and must fail the check. The fault `dac_unit_doubled` gives bit 0 of `trim_dac` twice its unit width and must fail the row `dnl`.
+`make check` (part of `make`) runs `python -m lufoc.check` on every cell that has a `cells/NAME/match.toml`. The check reads the cell's GDS alone: Magic extracts its devices with their positions and nets, and KLayout reads its tap, well and metal layers. It fails a matched group whose sides' centroids lie more than 1 % of the group's extent apart, whose rows are not symmetric as its declared order asks (ABBA: each row reads the same backwards; ABAB/BABA: a half turn maps the group onto itself), whose rows lack a dummy at either end, or that no closed tap ring of the declared kind surrounds. It also holds devices declared in deep n-well and keeps declared switching nets clear of quiet ones. It judges the matched resistors of a ladder as it judges a group (centroids, the centre resistor on their centroid, the same rows, mirror order, dummies, one row pitch, ring), and it holds each declared pair of nets to the same extracted wiring capacitance, within 5 % of the larger or 2 fF, and the same coupling to every switching net, within 1 fF. Nets are named by their place in the hierarchy (`opamp_p/tail`), so that the same label in two placed cells stays two nets. `tests/test_stacked_floorplan.py` puts the first, stacked floorplan of `ia_amp` back in a copy and expects its pairs to fail. You write `match.toml` from the schematic, in the format that `doc/layout_check.rst` describes. The fault `mirror_side_by_side` in `signoff/lufoc.toml` draws the load mirror of `ia_ota_fd` side by side and must fail the check. The fault `dac_unit_doubled` gives bit 0 of `trim_dac` twice its unit width and must fail the row `dnl`.
 
 `signoff/crossings.toml` holds the corners that cross the specification's four. It is run by hand, not in CI, for example `signoff sim signoff/crossings.toml opamp --corner ss_cold`.
