@@ -653,27 +653,40 @@ def assemble(name, cells, left, right, trunks, ports, nets=None):
     for trunk in spans.values():
         cell.rect("met3", trunk)
 
-    # Move the cell so that its box starts at the origin, and label its ports in their order
+    labels = {net: [spans[net, xs[net]]] for net in order if net not in ports}
+    trunks = {net: columns[net] for net in order}
+    return finished(name, cell, ports, {net: [end] for net, end in ends.items()}, labels, trunks, instances,
+                    [cells[group] for group in placed], nets)
+
+
+def finished(name, cell, ports, ends, labels, trunks, instances, groups, nets, **info):
+    """The assembled cell of a drawing, moved so that its box starts at the origin.
+
+    ends holds the port rectangles of each port net, labelled in the port
+    table's order, and labels the trunks of the other nets, which are named at
+    their top end too, since a capacitor or a placed cell carries only its own
+    net names. The label sits on a square at the trunk's end, because GDS keeps
+    only its centre, which must be on the grid.
+    """
     box = cell.extent()
     moved = magic.Cell(name)
     moved.extend(cell.moved(-box.x0, -box.y0))
     for net, (direction, use) in ports.items():
-        moved.add_port(net, "met3", ends[net].move(-box.x0, -box.y0), direction, use)
-
-    # Name the other trunks too, since a capacitor or a placed cell carries only its own net names. The
-    # label sits on a square at the trunk's end, because GDS keeps only its centre, which must be on the grid.
-    for net in order:
-        if net not in ports:
-            trunk = spans[net, xs[net]].move(-box.x0, -box.y0)
+        for end in ends[net]:
+            moved.add_port(net, "met3", end.move(-box.x0, -box.y0), direction, use)
+    for net, spans in labels.items():
+        for trunk in spans:
+            trunk = trunk.move(-box.x0, -box.y0)
             moved.label(net, "met3", Rect(trunk.x0, trunk.y1 - PORT_LENGTH, trunk.x1, trunk.y1))
     kinds = set()
-    for group in placed:
-        kinds |= set(ring_kinds(cells[group]))
+    for group in groups:
+        kinds |= set(ring_kinds(group))
     moved.info.update(groups={group: magic.Instance(item.cell, item.name, magic.snap(item.x - box.x0),
                                                     magic.snap(item.y - box.y0), item.orientation)
                               for group, item in instances.items()},
-                      trunks={net: [magic.snap(x - box.x0) for x in columns[net]] for net in order}, order=order,
-                      nets=nets, port_edge="top", ring_kinds=frozenset(kinds))
+                      trunks={net: [magic.snap(x - box.x0) for x in xs] for net, xs in trunks.items()},
+                      order=list(trunks), nets=nets, port_edge="top", ring_kinds=frozenset(kinds),
+                      **{key: magic.snap(value - box.x0) if key == "axis" else value for key, value in info.items()})
     return moved.finish(Rect(0.0, 0.0, box.width, box.height))
 
 
@@ -1204,28 +1217,13 @@ def mirrored(name, cells, rows, centre, trunks, ports, nets=None):
     for span in spans.values():
         cell.rect("met3", span)
 
-    # Move the cell so that its box starts at the origin, and label its ports in their order
-    box = cell.extent()
-    moved = magic.Cell(name)
-    moved.extend(cell.moved(-box.x0, -box.y0))
-    for net, (direction, use) in ports.items():
-        for end in ends[net]:
-            moved.add_port(net, "met3", end.move(-box.x0, -box.y0), direction, use)
+    labels = {}
     for slot in slots:
         if slot.net not in ports:
-            trunk = spans[slot].move(-box.x0, -box.y0)
-            moved.label(slot.net, "met3", Rect(trunk.x0, trunk.y1 - PORT_LENGTH, trunk.x1, trunk.y1))
-    kinds = set()
-    for group in groups:
-        kinds |= set(ring_kinds(cells[group]))
-    moved.info.update(groups={group: magic.Instance(item.cell, item.name, magic.snap(item.x - box.x0),
-                                                    magic.snap(item.y - box.y0), item.orientation)
-                              for group, item in instances.items()},
-                      trunks={net: [magic.snap(slot.x - box.x0) for slot in slots if slot.net == net]
-                              for net in unique_nets(slots)},
-                      order=unique_nets(slots), nets=nets, port_edge="top", ring_kinds=frozenset(kinds),
-                      axis=magic.snap(-box.x0), mirrored=True)
-    return moved.finish(Rect(0.0, 0.0, box.width, box.height))
+            labels.setdefault(slot.net, []).append(spans[slot])
+    trunks = {net: [slot.x for slot in slots if slot.net == net] for net in unique_nets(slots)}
+    return finished(name, cell, ports, ends, labels, trunks, instances, [cells[group] for group in groups], nets,
+                    axis=0.0, mirrored=True)
 
 
 def apart(one, other):

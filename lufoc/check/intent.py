@@ -144,18 +144,24 @@ def flag(value, what):
     return value
 
 
-def parse_group(index, table):
-    label = f"group {index + 1}"
+def entry(kind, index, table, required, optional, orders):
+    """The keys of one [[group]] or [[ladder]] table, with its name, order and ring checked, and its label."""
+    label = f"{kind} {index + 1}"
     if isinstance(table.get("name"), str):
-        label = f"group {table['name']}"
-    values = known_keys(table, GROUP_REQUIRED, GROUP_OPTIONAL, label)
+        label = f"{kind} {table['name']}"
+    values = known_keys(table, required, optional, label)
     name = values["name"]
     if not isinstance(name, str) or not NAME.match(name):
         raise IntentError(f"{label}: name {name!r} must be letters, digits and underscores")
-    if values["order"] not in ORDERS:
-        raise IntentError(f"{label}: order {values['order']!r} is not one of {', '.join(ORDERS)}")
+    if values["order"] not in orders:
+        raise IntentError(f"{label}: order {values['order']!r} is not one of {', '.join(orders)}")
     if values["ring"] not in RINGS:
         raise IntentError(f"{label}: ring {values['ring']!r} is not one of {', '.join(RINGS)}")
+    return values, name, label
+
+
+def parse_group(index, table):
+    values, name, label = entry("group", index, table, GROUP_REQUIRED, GROUP_OPTIONAL, ORDERS)
     sides = values["sides"]
     if not isinstance(sides, dict) or len(sides) < 2:
         raise IntentError(f"{label}: sides must be a table of two sides or more")
@@ -247,17 +253,7 @@ def resistor(name, ends, what):
 
 
 def parse_ladder(index, table):
-    label = f"ladder {index + 1}"
-    if isinstance(table.get("name"), str):
-        label = f"ladder {table['name']}"
-    values = known_keys(table, LADDER_REQUIRED, LADDER_OPTIONAL, label)
-    name = values["name"]
-    if not isinstance(name, str) or not NAME.match(name):
-        raise IntentError(f"{label}: name {name!r} must be letters, digits and underscores")
-    if values["order"] not in LADDER_ORDERS:
-        raise IntentError(f"{label}: order {values['order']!r} is not one of {', '.join(LADDER_ORDERS)}")
-    if values["ring"] not in RINGS:
-        raise IntentError(f"{label}: ring {values['ring']!r} is not one of {', '.join(RINGS)}")
+    values, name, label = entry("ladder", index, table, LADDER_REQUIRED, LADDER_OPTIONAL, LADDER_ORDERS)
     sides = values["sides"]
     if not isinstance(sides, dict) or len(sides) != 2:
         raise IntentError(f"{label}: sides must be a table of exactly two sides")

@@ -537,6 +537,15 @@ class Drawer:
             return STRAP_COST
         return TRACK_COST
 
+    def tie_dummies(self):
+        """Start the nets of the heads afresh, with both heads of every dummy on the ring's net."""
+        self.nets = {}
+        self.entries = {}
+        for row, line in enumerate(self.rows):
+            for column, letter in enumerate(line):
+                if letter == DUMMY:
+                    self.nets[(row, column, TOP)] = self.nets[(row, column, BOTTOM)] = self.ring_net
+
     def choose_heads(self):
         """The entry head of every segment, so that most series links are straps or short tracks.
 
@@ -546,12 +555,7 @@ class Drawer:
         ladder, so that a resistor and its match in the other half are wired
         as images of each other.
         """
-        self.nets = {}
-        self.entries = {}
-        for row, line in enumerate(self.rows):
-            for column, letter in enumerate(line):
-                if letter == DUMMY:
-                    self.nets[(row, column, TOP)] = self.nets[(row, column, BOTTOM)] = self.ring_net
+        self.tie_dummies()
 
         seen = {}
         middle = (len(self.rows) - 1) / 2
@@ -688,12 +692,7 @@ class Drawer:
             for letter in free:
                 best.append(min(options[letter], key=lambda item: total(best + [item])))
 
-        self.nets = {}
-        self.entries = {}
-        for row, line in enumerate(self.rows):
-            for column, letter in enumerate(line):
-                if letter == DUMMY:
-                    self.nets[(row, column, TOP)] = self.nets[(row, column, BOTTOM)] = self.ring_net
+        self.tie_dummies()
         for _, chains in best:
             for letter, (order, entries) in chains.items():
                 first, last = self.resistors[letter]
