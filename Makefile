@@ -35,6 +35,9 @@ build/gds/ia_amp.gds: $(wildcard cells/ia_opamp/* cells/ia_ota_fd/*)
 build/benches/%.sp: benches/%.sp.j2 benches/stage1.j2 $(RENDERING) $(VENV)/ready
 	$(PYTHON) -m lufoc.netlist $< $@
 
+# The amp testbench takes its circuit from the macros of ia_amp.j2
+build/benches/amp.sp: benches/ia_amp.j2
+
 signoff: views
 	signoff run signoff/lufoc.toml
 

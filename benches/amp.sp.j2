@@ -1,5 +1,5 @@
 * ia_amp testbench
-{%- import "stage1.j2" as stage1 %}
+{%- import "ia_amp.j2" as circuit %}
 {#- input sequence of the transient: zero, +5 mV and -5 mV, then -12 mV to +12 mV in 1 mV steps #}
 {%- set lead = 20e-6 %}
 {%- set linear_hold = 40e-6 %}
@@ -14,16 +14,7 @@
 {%- endfor %}
 
 .param vcm=1.65
-
-* supplies, references and the common mode
-vss vss 0 0
-vdd vdd vss {vdd}
-vocm vocm vss 1.65 ac 0
-vcm cm vss {vcm}
-{{- stage1.unit() }}
-{%- for pin in ["ibias_p", "ibias_n", "ibias_2"] %}
-g{{ pin }} vdd {{ pin }} unit vss 1u
-{%- endfor %}
+{{ circuit.supplies() }}
 
 * differential input, split evenly about the common mode
 vin input vss dc 0 ac 1 pwl(0 0
@@ -34,36 +25,14 @@ vin input vss dc 0 ac 1 pwl(0 0
 {%- set clock.level = level %}
 {%- endfor %}
 + )
-einp inp cm input vss 0.5
-einn inn cm input vss -0.5
-
-* the amplifier with I0 drawn from each inverting input and the largest load of the datasheet
-xamp inp inn outp outn out1p out1n fbp fbn sump sumn vocm ibias_p ibias_n ibias_2 vdd vss ia_amp
-gdraw_p fbp vss unit vss 0.75u
-gdraw_n fbn vss unit vss 0.75u
-cload_p outp vss 10p
-cload_n outn vss 10p
-
-{%- set nodes = ["out1p", "out1n", "fbp", "fbn", "sump", "sumn", "outp", "outn"] %}
-{%- set checks = [] %}
-{%- for node in nodes %}
-{%- set _ = checks.append((node, "vdd")) %}
-{%- endfor %}
-
-{{ stage1.newton() }}
-
-* clamps of the stage nodes to the rails
-{{- stage1.clamp_model() }}
-{{- stage1.clamps(nodes, "vdd") }}
-
-* guess for the operating point: every stage node at its common mode
-.nodeset v(out1p)={vcm} v(out1n)={vcm} v(fbp)={vcm} v(fbn)={vcm} v(sump)={vcm} v(sumn)={vcm}
-.nodeset v(outp)=1.65 v(outn)=1.65
+{{- circuit.split() }}
+{{ circuit.amplifier() }}
+{{ circuit.convergence() }}
 
 .control
 set noaskquit
 
-{{ stage1.settled(checks, "amp") }}
+{{ circuit.settled("amp") }}
 let idd_ua = -i(vdd) * 1e6
 let out1_cm_v = (v(out1p) + v(out1n)) / 2
 let out_cm_v = (v(outp) + v(outn)) / 2

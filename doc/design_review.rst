@@ -225,7 +225,7 @@ The signal path of commit eabf8e0 was measured beyond its rows a second time, fo
      - The check names a net by its place in the hierarchy (``opamp_p/tail``) and refuses a plain name that two nets carry, listing both (``tests/test_check_naming.py``). The part of M5 on the two plates of a MIM capacitor comes with the hold cells.
    * - M10
      - A ramp of 10 mV/ms through the knee of stage 2's saturation showed a dip of 1.72 mV at ss_hot and 1.95 V, which the stepped sweep does not see.
-     - KNEE_RESULT
+     - A staircase of 0.1 mV steps held until settled, and one of 5 uV steps, through the knee rise at every step at ss_hot and ff_cold, on the layouts of commit f3bdcce and again on the redrawn ones, so the dip is the ramp's dynamics and no miss of ``amp_fold``. The dip grows with the rate (0 at 1 mV/ms, 15 mV at 20 mV/ms at ss_hot). The ``knee`` study and its results are under Signal path, and ``tests/test_knee_bench.py`` holds its read-out.
    * - M11
      - ``ia_ota_fd`` had 68 % of its box empty and ``ia_amp`` 65 %.
      - ``ia_ota_fd`` now folds its long groups into four rows and stacks every group on the axis, and signoff measures 14,743 um2 against 22,470 um2. ``ia_amp`` grew to 110,738 um2 against 89,092 um2, because its two op-amps stand side by side (see Signal path), so its aim of a third less area is not met. The assembly lets short groups share a column slot (``tests/test_mirrored.py``), which ``ia_ota_fd`` uses for its two single devices.

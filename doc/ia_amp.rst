@@ -260,3 +260,113 @@ The figures below are from ``signoff run signoff/lufoc.toml`` on the extracted l
 The input noise is 6.8 uV to 9.3 uV over the corners, the two op-amps' noise in quadrature, and the supply current of ``ia_amp`` is 60 uA to 66 uA, of which stage 2 draws about 27 uA.
 
 The smallest margin is the bandwidth of stage 1 at ss_hot, 78.3 kHz in ``ia_amp`` against 83.7 kHz for one op-amp in the ``opamp`` testbench, because the ladder and the stage-2 input load the stage-1 outputs and feedback nodes more than that testbench's resistors do.
+
+
+Response at the knee of saturation
+----------------------------------
+
+A ramp of 10 mV/ms through the knee of stage 2's saturation showed a dip in the differential output that the 1 mV steps of the ``amp`` testbench do not resolve (third design review, case M10). The ``knee`` deck decides whether that dip is static. It holds exactly the circuit of the ``amp`` testbench (10 pF on each output, the 0.75 uA drawn from ``fbp`` and ``fbn``, the clamps and the guesses), and only its input and read-out differ. In one transient the input takes:
+
+- a staircase from -12 mV to +12 mV and back in 0.1 mV steps, each level held 60 us, or 200 us from 5.5 mV to 8.5 mV on either side,
+- ramps from -12 mV to +12 mV and back at 5, 10 and 20 mV/ms,
+- a ramp at 1 mV/ms from 5.5 mV to 8.5 mV on either side,
+- a staircase from 6.8 mV to 7.2 mV in 5 uV steps held 300 us each, and a ramp at 0.1 mV/ms over the same span.
+
+Gear integration runs at a reltol of 1e-4 with steps of 1 us at most, and the output is read on a grid of 1 us. ``benches/knee.py`` takes each level of a staircase at the end of its hold and reports the largest change of the output over the last 20 us of any hold, so you can see that every level has settled. It reads the knee as the last level before the first step, outward from zero, whose gain falls below half the small-signal gain. A fall is a move of the output against the input's direction. The dip of a ramp is the largest fall of the output below its running peak, read apart for the half that leaves saturation and the half that enters it.
+
+Over the last 20 us of its holds the output moved by 0.018 uV at most at ss_hot and by 10.2 uV at ff_cold, at 7.0 mV, where stage 2 settles with a tail of some 80 us. The 5 uV staircase moved by 0.24 uV at most. Near the knee stage 2 settles with a time constant of 11 us to 17 us at ss_hot. A first run with holds of 60 us throughout left the output there still moving by 1 mV over the last 20 us of a level, so those levels are now held longer. At -12 mV and +12 mV the staircase gives the levels of the ``amp`` testbench's sweep, 2.6519 V at ss_hot and 3.0194 V at ff_cold, from ``signoff sim signoff/lufoc.toml amp`` at the same corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Knee
+     - Largest fall, 0.1 mV steps
+     - Largest fall, 5 uV steps
+     - Dip of the 10 mV/ms ramp
+   * - ss_hot
+     - +6.6 mV and -6.6 mV
+     - 0
+     - 0
+     - 5.67 mV
+   * - ff_cold
+     - +7.0 mV and -7.0 mV
+     - 0
+     - 0
+     - 0.58 mV
+
+Both staircases rise at every step in both directions at both corners, so the response at the knee is monotonic and ``amp_fold`` holds there at these two corners. The dips belong to the ramps, as their dependence on the rate shows. The table gives the dip where the ramp enters saturation, the larger of the two sides, which agree within 0.03 mV. No ramp dips where it leaves saturation at ss_hot, and by 0.76 mV at most at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 mV/ms
+     - 1 mV/ms
+     - 5 mV/ms
+     - 10 mV/ms
+     - 20 mV/ms
+   * - ss_hot
+     - 0
+     - 0
+     - 1.00 mV
+     - 5.67 mV
+     - 14.84 mV
+   * - ff_cold
+     - 0.013 mV
+     - 0.15 mV
+     - 0.47 mV
+     - 0.58 mV
+     - 0.52 mV
+
+At ss_hot the knee is ``outp`` reaching the 3.0 V rail. Below it, the output follows a 10 mV/ms ramp 14.6 mV late (at 6.0 mV), split evenly between the two outputs. Stage 1 accounts for 7.8 mV of that, because each stage-1 output lags by 0.2 mV, and that lag changes smoothly through the knee, so stage 1 plays no part in the dip. When the driver of ``outp`` reaches the rail, the gain of the amplifier falls from 400 V/V to about 3 V/V and the loop of stage 2 slows down. The n side, whose Miller capacitor still carries the slope of the ramp, keeps driving ``outn`` down past its level in saturation. ``outn`` reaches 0.3269 V, 7.8 mV below the 0.3348 V at which it settles at 7.6 mV, and the loop brings it back within 11 us, while ``outp`` rises monotonically throughout. The undershoot of ``outn`` follows the ramp's lag (2.3 mV, 7.8 mV and 17.0 mV at 5, 10 and 20 mV/ms), so the dip grows faster than the rate and is gone at 1 mV/ms.
+
+At ff_cold the 3.6 V supply leaves room above ``outp``, and the knee is ``outn`` reaching the level of its sink at 0.26 V. Beyond it the output still rises at about 60 V/V. The dip stays below 0.6 mV at every rate and falls to 0.013 mV at 0.1 mV/ms, while the 5 uV staircase through the same span rises at every step (0.02 V/V at its flattest).
+
+The review gave 1.72 mV at ss_hot and 0.33 mV at ff_cold for the same ramp on the same layouts. Its deck is not in the repository, so the difference was not traced. Note that the dip at ss_hot grows steeply with the rate, so it is sensitive to the exact ramp that is applied.
+
+The time step was checked at ss_hot. The run's deck was run again directly in ngspice with steps of at most 0.5 us and 0.2 us, stopped after the 20 mV/ms ramps at 64.02 ms. At 0.2 us the dips are 0.96 mV, 5.63 mV and 14.39 mV at 5, 10 and 20 mV/ms, 4 % or less below the figures above, and the knee, the falls and the settling of the staircase are unchanged.
+
+The figures are from the working tree of commit f3bdcce, extracted layouts, input common mode 1.95 V, each run about 24 min of one core:
+
+.. code-block:: sh
+
+   build/venv/bin/python -m lufoc.netlist benches/knee.sp.j2 build/benches/knee.sp
+   signoff sim signoff/knee.toml knee --corner ss_hot --samples 0 --at vcm=1.95 -j 1 --out build/study/knee_ss_hot
+   signoff sim signoff/knee.toml knee --corner ff_cold --samples 0 --at vcm=1.95 -j 1 --out build/study/knee_ff_cold
+
+The check of the time step at 0.2 us took 54 min of one core (use 5e-07 for 0.5 us):
+
+.. code-block:: sh
+
+   mkdir build/study/step && cd build/study/step
+   cp ../knee_ss_hot/spec/knee/ss_hot_vcm_1.95/run.sp ../knee_ss_hot/spec/knee/ss_hot_vcm_1.95/cells.spice .
+   cp ../knee_ss_hot/spice/.spiceinit .
+   sed -i 's/^tran 1e-06 0.0991625 0 1e-06$/tran 1e-06 0.0640205 0 2e-07/' run.sp
+   ngspice -b run.sp > run.log
+   cd ../../.. && build/venv/bin/python benches/knee.py build/study/step
+
+``signoff/knee.toml`` is not part of CI. No run went through true gmin stepping or met a singular matrix, and every run kept the fill-in of 1,672 of the ``amp`` testbench. The other corners and common modes were not run.
+
+The study was run again, with the same deck and commands, on the redrawn layouts of commit 1189400 (mirrored floorplan and ladders), which give these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Knee
+     - Largest fall, 0.1 mV steps
+     - Largest fall, 5 uV steps
+     - Dip at 0.1, 1, 5, 10 and 20 mV/ms
+   * - ss_hot
+     - +6.6 mV and -6.6 mV
+     - 0
+     - 0
+     - 0, 0, 1.03, 5.78 and 15.04 mV
+   * - ff_cold
+     - +7.0 mV and -7.0 mV
+     - 0
+     - 0.23 uV at 6.995 mV
+     - 0.011, 0.13, 0.42, 0.55 and 0.46 mV
+
+The 0.1 mV staircase rises at every step at both corners, so the response at the knee is monotonic on the redrawn layouts too. The fall of 0.23 uV in the 5 uV staircase at ff_cold is as large as the movement of the output over the last 20 us of its levels there (0.23 uV), so it is not resolved, and it is some 4,000 times below the 1 mV of ``amp_fold``. Where the ramps leave saturation at ff_cold they dip by 0.65 mV at most. Both runs went through no true gmin stepping and no singular matrix, with a fill-in of 1,778 (more segments than the first ladders). The figures of the explanation above and the check of the time step are those of commit f3bdcce and were not repeated.

@@ -95,3 +95,5 @@ The `opamp` testbench measures the op-amp's loops, noise and linear range at eve
 `make check` (part of `make`) runs `python -m lufoc.check` on every cell that has a `cells/NAME/match.toml`. The check reads the cell's GDS alone: Magic extracts its devices with their positions and nets, and KLayout reads its tap, well and metal layers. It fails a matched group whose sides' centroids lie more than 1 % of the group's extent apart, whose rows are not symmetric as its declared order asks (ABBA: each row reads the same backwards; ABAB/BABA: a half turn maps the group onto itself), whose rows lack a dummy at either end, or that no closed tap ring of the declared kind surrounds. It also holds devices declared in deep n-well and keeps declared switching nets clear of quiet ones. It judges the matched resistors of a ladder as it judges a group (centroids, the centre resistor on their centroid, the same rows, mirror order, dummies, one row pitch, ring), and it holds each declared pair of nets to the same extracted wiring capacitance, within 5 % of the larger or 2 fF, and the same coupling to every switching net, within 1 fF. Nets are named by their place in the hierarchy (`opamp_p/tail`), so that the same label in two placed cells stays two nets. `tests/test_stacked_floorplan.py` puts the first, stacked floorplan of `ia_amp` back in a copy and expects its pairs to fail. You write `match.toml` from the schematic, in the format that `doc/layout_check.rst` describes. The fault `mirror_side_by_side` in `signoff/lufoc.toml` draws the load mirror of `ia_ota_fd` side by side and must fail the check. The fault `dac_unit_doubled` gives bit 0 of `trim_dac` twice its unit width and must fail the row `dnl`.
 
 `signoff/crossings.toml` holds the corners that cross the specification's four. It is run by hand, not in CI, for example `signoff sim signoff/crossings.toml opamp --corner ss_cold`.
+
+`signoff/knee.toml` runs the `knee` study of `ia_amp` at the knee of stage 2's saturation, also by hand and not in CI, with `benches/knee.py` reading its figures (see `doc/ia_amp.rst`).
