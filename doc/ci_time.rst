@@ -1,40 +1,40 @@
 CI times
 ========
 
-CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an empty home folder, on two cores, and must finish within 60 minutes. The aim is 15 minutes for the whole run, with the three signal-path testbenches at 4 minutes or less. The times below were measured on this machine under ``taskset -c 0,1``, so that the run saw two cores: on commit e10f063 (node damping, error-controlled ``amp`` transient, tests on every core) with nothing else running, and, for comparison, on commit 0a039e1. The sign-off steps are the times that ``signoff run`` prints for each check, and the checks of one run overlap.
+CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an empty home folder, on two cores, and must finish within 60 minutes. The aim is 15 minutes for the whole run, with the three signal-path testbenches at 4 minutes or less. The times below were measured on this machine under ``taskset -c 0,1``, so that the run saw two cores, with nothing else running: on commit 4a810b8 (mirrored ``ia_amp`` and ``ia_ota_fd``, the paired-net check) and, for comparison, on commit e10f063. The sign-off steps are the times that ``signoff run`` prints for each check, and the checks of one run overlap.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
+     - 2 cores, 4a810b8
      - 2 cores, e10f063
-     - 2 cores, 0a039e1
    * - ``make test``
-     - 7 min 49 s (1213 tests and 6 listed misses, two pytest-xdist workers)
-     - 8 min 34 s (1177 tests and 6 listed misses, one after another)
+     - 7 min 51 s (1540 tests and 4 listed misses, two pytest-xdist workers)
+     - 7 min 49 s (1213 tests and 6 listed misses)
    * - layouts, netlists and ``make check``
      - not timed apart, part of ``make``
      - not timed apart, part of ``make``
    * - drc, lvs and pex
+     - 51 s, 37 s and 36 s (four cells)
      - 71 s, 19 s and 18 s (four cells)
-     - 64 s, 12 s and 10 s (four cells)
    * - testbenches of the specification (``signoff run``'s spec check)
+     - 7 min 35 s
      - 7 min 18 s
-     - 11 min 59 s
    * - faults ``mirror_side_by_side`` and ``dac_unit_doubled``
+     - 31 s
      - 25 s
-     - 26 s
    * - ``make`` in all
+     - 8 min 31 s
      - 8 min 9 s
-     - 12 min 47 s
    * - run logs (``python -m lufoc.runlog check``, 108 runs)
      - under 1 s
-     -
+     - under 1 s
    * - ``.ci/run`` in all
+     - 16 min 23 s
      - 15 min 57 s
-     - 21 min 21 s
 
-The whole run misses the aim of 15 minutes by 57 s. A second run, on commit 293cb9e with the same code and the same conditions, took 13 min 22 s (``make test`` 6 min 22 s, the spec check 6 min 6 s), so runs on this machine differ by some 15 %. On two cores the two test workers take 7 min 49 s against 8 min 34 s for one worker on commit 0a039e1, with 36 more tests, among them the new test of the testbench logs (about 95 s of core time). Each worker builds its own device cells for the session. A run of commit 000bfe8 while other jobs used the machine's other six cores took 17 min 29 s, 9 min 37 s of it in ``make test``. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
+The whole run misses the aim of 15 minutes by 83 s. A run of commit 494b6ac, the same layouts and checks before the knee study, took 15 min 2 s while other jobs used the machine's other six cores, and a second run of commit 293cb9e took 13 min 22 s against 15 min 57 s for e10f063, so runs on this machine differ by some 15 %. The new tests of the mirrored assembly, the paired-net and ladder rules, the stacked floorplan and the knee read-out add 327 tests for 2 s of wall time on two workers. The ``amp`` runs take 406 s of core time against 366 s, because the ladders of the mirrored ``ia_amp`` hold more segments (fill dummies and shields) and its fill-in is 1,778 against 1,672. A run of commit 000bfe8 while other jobs used the machine's other six cores took 17 min 29 s, 9 min 37 s of it in ``make test``. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
 
 Testbenches
 -----------
