@@ -34,7 +34,7 @@ CI runs ``.ci/run`` on a fresh clone beside a copy of the shared folder, with an
      - 16 min 23 s
      - 15 min 57 s
 
-The whole run misses the aim of 15 minutes by 83 s. A run of commit 494b6ac, the same layouts and checks before the knee study, took 15 min 2 s while other jobs used the machine's other six cores, and a second run of commit 293cb9e took 13 min 22 s against 15 min 57 s for e10f063, so runs on this machine differ by some 15 %. The new tests of the mirrored assembly, the paired-net and ladder rules, the stacked floorplan and the knee read-out add 327 tests for 2 s of wall time on two workers. The ``amp`` runs take 406 s of core time against 366 s, because the ladders of the mirrored ``ia_amp`` hold more segments (fill dummies and shields) and its fill-in is 1,778 against 1,672. A run of commit 000bfe8 while other jobs used the machine's other six cores took 17 min 29 s, 9 min 37 s of it in ``make test``. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
+The whole run misses the aim of 15 minutes by 83 s. A run of commit 494b6ac, the same layouts and checks before the knee study, took 15 min 2 s while other jobs used the machine's other six cores, and a second run of commit 293cb9e took 13 min 22 s against 15 min 57 s for e10f063, so runs on this machine differ by some 15 %. The new tests of the mirrored assembly, the paired-net and ladder rules, the stacked floorplan and the knee read-out add 327 tests, and ``make test`` took 2 s longer than on commit e10f063. The ``amp`` runs take 406 s of core time against 366 s, because the ladders of the mirrored ``ia_amp`` hold more segments (fill dummies and shields) and its fill-in is 1,778 against 1,672. A run of commit 000bfe8 while other jobs used the machine's other six cores took 17 min 29 s, 9 min 37 s of it in ``make test``. On all eight cores of this machine, with nothing else running, ``make test`` took 3 min 27 s on a fresh clone of commit 000bfe8.
 
 Testbenches
 -----------
