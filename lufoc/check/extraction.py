@@ -67,7 +67,6 @@ RESISTORS = {"rsubckt", "resistor"}
 IGNORED = {"timestamp", "version", "tech", "style", "resistclasses", "parameters", "port", "attr"}
 SPICE_DEVICES = set("xmrdq")
 SPICE_IGNORED = {".subckt", ".ends", ".end", ".global"}
-COMMENT = re.compile(r"\s\$.*$")
 
 
 class ExtractionError(RuntimeError):
@@ -276,7 +275,7 @@ def parse_spice(path, text, aliases):
         raise ExtractionError(str(error)) from None
     capacitors = collections.Counter()
     for number, card in cards:
-        words = COMMENT.sub("", card).split()
+        words = card.split()
         keyword = words[0].lower()
         if keyword in SPICE_IGNORED or keyword[0] in SPICE_DEVICES:
             continue

@@ -226,6 +226,16 @@ def extracted_in(cell, gds, work, capacitance):
         return extraction.extract(cell, gds, folder, capacitance)
 
 
+def claim(units, claimed, name, what, owners):
+    """Record the units that name took a side of, refusing one that another entry took already."""
+    for unit in units:
+        if unit.side is not None:
+            if unit.device.line in claimed:
+                raise CheckError(f"{what} at {point(unit.center)} belongs to {owners} "
+                                 f"{claimed[unit.device.line]} and {name}")
+            claimed[unit.device.line] = name
+
+
 def check(cell, gds, match, work=None):
     """Judge the groups, ladders, pairs and nets of match.toml on cell in gds; returns a Report, or raises CheckError."""
     gds, match = pathlib.Path(gds), pathlib.Path(match)
@@ -256,27 +266,15 @@ def check(cell, gds, match, work=None):
         claimed = {}
         for group in declared.groups:
             units = [Unit(device, gates[device.line]) for device in transistors]
-            verdict = judge_group(group, extracted, layout, units)
-            for unit in units:
-                if unit.side is not None:
-                    if unit.device.line in claimed:
-                        raise CheckError(f"a transistor at {point(unit.center)} belongs to groups "
-                                         f"{claimed[unit.device.line]} and {group.name}")
-                    claimed[unit.device.line] = group.name
-            groups.append(verdict)
+            groups.append(judge_group(group, extracted, layout, units))
+            claim(units, claimed, group.name, "a transistor", "groups")
 
         # Judge each ladder the same way, on its resistor segments
         for ladder in declared.ladders:
             units = [Unit(device, bodies[device.line]) for device in resistors]
             wiring = ladders.Wiring(extracted.devices, units)
-            verdict = ladders.judge(ladder, extracted.names, wiring, layout, units)
-            for unit in units:
-                if unit.side is not None:
-                    if unit.device.line in claimed:
-                        raise CheckError(f"a segment at {point(unit.center)} belongs to ladders "
-                                         f"{claimed[unit.device.line]} and {ladder.name}")
-                    claimed[unit.device.line] = ladder.name
-            ladder_verdicts.append(verdict)
+            ladder_verdicts.append(ladders.judge(ladder, extracted.names, wiring, layout, units))
+            claim(units, claimed, ladder.name, "a segment", "ladders")
 
         if paired:
             pair_verdicts = judge_pairs(nets, extracted)
